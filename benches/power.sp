@@ -33,7 +33,10 @@ Vt0    t0    0     0
 Xdut   vdd 0 inp inn vref clk t5 t4 t3 t2 t1 t0 dout alfdelta
 
 .save v(vdd) i(vdd)
-.tran {tclk} {(settle + window) * tclk}
+* The 1 ns step limit is a simulator workaround. After a long step between
+* clock edges, the first step at the next rising edge could fail to converge
+* and the run stopped (design failures, section 6.3).
+.tran {tclk} {(settle + window) * tclk} 0 1n
 .meas tran supply_ua avg par('-i(vdd)*1e6') from={settle*tclk} to={(settle + window)*tclk}
 .meas tran power_mw  avg par('-i(vdd)*v(vdd)*1e3') from={settle*tclk} to={(settle + window)*tclk}
 .end

@@ -37,7 +37,10 @@ Vt0    t0    0     0
 Xdut   vdd 0 inp inn vref clk t5 t4 t3 t2 t1 t0 dout alfdelta
 
 .save v(dout)
-.tran {tclk} {(settle + record) * tclk}
+* The 1 ns step limit is a simulator workaround. After a long step between
+* clock edges, the first step at the next rising edge could fail to converge
+* and the run stopped (design failures, section 6.3).
+.tran {tclk} {(settle + record) * tclk} 0 1n
 
 .control
 run

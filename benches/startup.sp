@@ -31,7 +31,10 @@ Vt0    t0    0     0
 Xdut   vdd 0 inp inn vref clk t5 t4 t3 t2 t1 t0 dout alfdelta
 
 .save v(xdut.xbias.vfb) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {tclk} {stop}
+* The 1 ns step limit is a simulator workaround. After a long step between
+* clock edges, the first step at the next rising edge could fail to converge
+* and the run stopped (design failures, section 6.3).
+.tran {tclk} {stop} 0 1n
 
 .control
 run

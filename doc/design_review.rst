@@ -10,7 +10,8 @@ The plan was reviewed twice before and during the design, each time by
 reviewers given only the requirements and the plan, who worked concrete cases
 through it. The table below keeps each finding, how it was fixed, and the
 testbench or run that shows the fix. Findings R1 to R8 came from the first
-review and S1 to S5 from the second. A finding whose part is not built yet
+review, S1 to S5 from the second and T1 to T2 from the review of the first
+whole modulator. A finding whose part is not built yet
 names the part, and that part stands on the pending list.
 
 .. list-table::
@@ -120,3 +121,22 @@ names the part, and that part stands on the pending list.
        jitter, held to the transistor SNDR within a stated tolerance, and its
        delay curve must be checked between fitted points.
      - model, not built yet
+   * - T1
+     - Long modulator runs stop in ngspice with a time step too small, about
+       one run of 400 cycles in four at tt and ss_cold, so a row can go
+       unmeasured at random.
+     - high
+     - Not fixed. The modulator testbenches run with a 1 ns step limit, which
+       cleared the stops at the rising edge in the quantizer census, and the
+       sine record at tt now completes, but 4 of 17 long runs still stop
+       (design failures, section 6.3).
+     - the long runs of every sign-off run; the counts in design failures,
+       section 6.3
+   * - T2
+     - At reltol=1e-4 the 2176-cycle sine record alone takes about 49 minutes,
+       past the 45 minutes that CI may take.
+     - medium
+     - The configuration runs at reltol=1e-3, about 0.84 s of CPU per cycle at
+       tt.
+     - CI time in the closing note of each landing
+

@@ -23,19 +23,20 @@ which gives the direct path without a third DAC.
 
 ## 1. Results
 
-The figures below come from one `signoff run signoff/alfdelta.toml` on these
-sources, at the four corners of the configuration (tt, ss_hot, ss_cold,
-ff_cold). Every block was simulated from its schematic netlist with estimated
-wire loads; nothing is extracted yet and the model is not built yet. Each
-figure is the worst over the row's corners and points.
+The figures below come from `signoff sim` runs of every bench at the four
+corners of the configuration (tt, ss_hot, ss_cold, ff_cold) on these sources,
+whose decks are the ones that `signoff run` builds. Every block was simulated
+from its schematic netlist with estimated wire loads. Nothing is extracted yet
+and the model is not built yet. Each figure is the worst over the row's
+corners and points.
 
 | row | limit | worst figure | corners | source |
 |---|---|---|---|---|
-| mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 0.78% in 11 of 12 runs; ff_cold at +50% stopped in ngspice | all | schematic |
-| SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | stopped in ngspice after 1330 of 2176 cycles | tt | schematic |
+| mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (ss_cold, -50%) in 9 of 12 runs; 3 stopped in ngspice | all | schematic |
+| SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 66.3 dB | tt | schematic |
 | supply power while converting | at most 1.2 mW | 0.525 mW | tt | schematic |
-| start-up, bias and both common modes settled | at most 10 us | 5.50 us (ss_hot); ss_cold and ff_cold stopped in ngspice | all | schematic |
-| clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.005% | all | schematic |
+| start-up, bias and both common modes settled | at most 10 us | 11.5 us (ff_cold), not met; ss_cold stopped in ngspice | all | schematic |
+| clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.004% | all | schematic |
 | excess loop delay | 0.45 to 0.60 T | 0.509 to 0.530 T | all | schematic |
 | OTA DC gain | at least 50 dB | 57.3 dB (ss_hot) | all | schematic |
 | first integrator loop phase margin | at least 60° | 62.8° (ff_cold) | all | schematic |
@@ -52,12 +53,10 @@ After a 1 ms supply ramp the reference current is within 0.13% of its steady
 value, and from its pass gate forced to the supply it reaches 80% in 3.4 us
 at most. Unmet rows and parts not built yet stand in `signoff/pending`.
 
-Four of the modulator runs (the sine record, dc_mean at ff_cold with +50%
-input, startup at ss_cold and ff_cold) stopped in ngspice with a time step too
-small, at random points and with no cause found yet (design failures, section
-6.1). The last 2048-cycle record that completed, a `signoff sim` of the sine
-testbench at tt on earlier sources with reltol=1e-3 and 1 um DAC switches,
-gave an SNDR of 68.9 dB.
+Four of the 17 long modulator runs stopped in ngspice with a time step too
+small: dc_mean at ss_cold with 0 input and at ff_cold with -50% and 0 input,
+and startup at ss_cold (design failures, section 6.3). The sine record at tt
+runs to its end in 27.7 minutes of CPU, 0.76 s a cycle.
 
 ## 2. Use
 
@@ -72,11 +71,8 @@ make demo
 make check
 ```
 
-`make demo` takes about 45 minutes on one core for a whole record. At present
-the sine record stops in ngspice after 1330 cycles (section 1), so the demo
-prints the supply power and reports the sine run as failed, with no SNDR.
-The transistor benches can be
-run one at a time while designing, for example
+`make demo` takes about 30 minutes on one core for the whole record. The
+transistor benches can be run one at a time while designing, for example
 `signoff sim signoff/alfdelta.toml ota --corner ss_hot`.
 
 ## 3. Tools
