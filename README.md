@@ -23,9 +23,11 @@ which gives the direct path without a third DAC.
 
 ## 1. Results
 
-The figures below come from `signoff sim` runs of every bench at the four
-corners of the configuration (tt, ss_hot, ss_cold, ff_cold) on these sources,
-whose decks are the ones that `signoff run` builds. Every block was simulated
+The figures below come from the `signoff run signoff/alfdelta.toml` that
+`.ci/run` made in a fresh clone of commit e6f44c6, at the four corners of the
+configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF OPEN after
+32 minutes on 8 cores. `signoff sim` runs of the same benches on the same
+sources gave the same figures and the same stops. Every block was simulated
 from its schematic netlist with estimated wire loads. Nothing is extracted yet
 and the model is not built yet. Each figure is the worst over the row's
 corners and points.
