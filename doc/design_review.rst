@@ -136,7 +136,7 @@ names the part, and that part stands on the pending list.
      - At reltol=1e-4 the 2176-cycle sine record alone takes about 49 minutes,
        past the 45 minutes that CI may take.
      - medium
-     - The configuration runs at reltol=1e-3, about 0.84 s of CPU per cycle at
-       tt.
+     - The configuration runs at reltol=1e-3. The sine record at tt then
+       costs 0.76 s of CPU per cycle, 27.7 minutes in all.
      - CI time in the closing note of each landing
 
