@@ -214,7 +214,8 @@ N 120 1400 120 1490 {lab=qb}
 N 120 1490 300 1490 {lab=qb}
 N 160 1310 -120 1400 {lab=q}
 N 300 1560 340 1560 {lab=vss}
-N 340 1560 580 1560 {lab=vss}
+N 340 1560 420 1560 {lab=vss}
+N 420 1560 580 1560 {lab=vss}
 N 580 1560 740 1560 {lab=vss}
 N 740 1560 800 1560 {lab=vss}
 N 160 1310 160 1620 {lab=q}
@@ -258,7 +259,8 @@ N -120 1400 -120 1490 {lab=q}
 N -120 1490 -300 1490 {lab=q}
 N -160 1310 120 1400 {lab=qb}
 N -300 1560 -340 1560 {lab=vss}
-N -340 1560 -580 1560 {lab=vss}
+N -340 1560 -420 1560 {lab=vss}
+N -420 1560 -580 1560 {lab=vss}
 N -580 1560 -740 1560 {lab=vss}
 N -740 1560 -800 1560 {lab=vss}
 N -160 1310 -160 1620 {lab=qb}
@@ -555,14 +557,14 @@ C {lab_pin.sym} -140 1080 0 0 {name=l25 lab=vss}
 C {lab_wire.sym} 680 1340 0 0 {name=l26 lab=set}
 C {lab_wire.sym} 480 1340 0 0 {name=l27 lab=set_n}
 C {lab_pin.sym} 340 1400 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 340 1445 0 1 {name=l29 lab=q_mid}
+C {lab_pin.sym} 420 1445 0 1 {name=l29 lab=q_mid}
 C {lab_pin.sym} 800 1560 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 220 1720 0 1 {name=l31 lab=vss}
 C {lab_wire.sym} 160 1620 0 1 {name=l32 lab=q}
 C {lab_wire.sym} -680 1340 0 1 {name=l33 lab=reset}
 C {lab_wire.sym} -480 1340 0 1 {name=l34 lab=reset_n}
 C {lab_pin.sym} -340 1400 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} -340 1445 0 0 {name=l36 lab=qb_mid}
+C {lab_pin.sym} -420 1445 0 0 {name=l36 lab=qb_mid}
 C {lab_pin.sym} -800 1560 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} -220 1720 0 0 {name=l38 lab=vss}
 C {lab_wire.sym} -160 1620 0 0 {name=l39 lab=qb}
@@ -614,3 +616,28 @@ C {lab_wire.sym} 500 2560 0 1 {name=l84 lab=clkd3}
 C {lab_wire.sym} 780 2560 0 1 {name=l85 lab=clkm}
 C {lab_pin.sym} -760 2420 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} -760 2700 0 0 {name=l87 lab=vss}
+N 120 960 180 960 {lab=sa_tail}
+N 180 960 180 990 {lab=sa_tail}
+N 180 1020 180 1050 {lab=vss}
+N 180 1050 180 1080 {lab=vss}
+N 140 1080 180 1080 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1020 0 0 {name=MS12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 1020 0 0 {name=l400 lab=ib}
+T {bleeder, 40 nA from ib:
+holds the tail while
+the latch precharges} 200 1010 0 0 0.2 0.2 {}
+N 340 1445 420 1445 {lab=q_mid}
+N 420 1445 420 1460 {lab=q_mid}
+N 420 1490 420 1520 {lab=vss}
+N 420 1520 420 1560 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1490 0 0 {name=MQNC l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1490 0 0 {name=l401 lab=ib}
+N -340 1445 -420 1445 {lab=qb_mid}
+N -420 1445 -420 1460 {lab=qb_mid}
+N -420 1490 -420 1520 {lab=vss}
+N -420 1520 -420 1560 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1490 0 1 {name=MQBNC l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 1490 0 1 {name=l402 lab=ib}
+T {bleeders, 40 nA: hold the
+stack nodes while the
+lower device is off} 440 1500 0 0 0.2 0.2 {}
