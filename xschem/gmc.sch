@@ -25,8 +25,6 @@ N -450 -440 -200 -440 {lab=vss}
 N -200 -440 200 -440 {lab=vss}
 N 200 -440 450 -440 {lab=vss}
 N 450 -440 700 -440 {lab=vss}
-N 700 -440 1295 -440 {lab=vss}
-N 1295 -440 1805 -440 {lab=vss}
 N -1750 -560 -1750 -530 {lab=vss}
 N -1750 -530 -1750 -440 {lab=vss}
 N -1750 -590 -1750 -640 {lab=ib}
@@ -138,26 +136,13 @@ N 1420 -730 1420 -780 {lab=cm_sense}
 N 1420 -780 1485 -780 {lab=cm_sense}
 N 1485 -780 1550 -780 {lab=cm_sense}
 N 1420 -670 1420 -640 {lab=cm_tailn}
-N 1420 -640 1295 -640 {lab=cm_tailn}
-N 1295 -640 1230 -640 {lab=cm_tailn}
-N 1230 -640 1170 -640 {lab=cm_tailn}
-N 1295 -560 1295 -530 {lab=vss}
-N 1295 -590 1295 -640 {lab=cm_tailn}
-N 1295 -530 1295 -440 {lab=vss}
-N 1255 -560 1215 -560 {lab=ib}
 N 1970 -700 2010 -700 {lab=outp}
 N 1930 -730 1930 -1200 {lab=vdd}
 N 1930 -670 1930 -640 {lab=cm_tailp}
 N 1680 -730 1680 -780 {lab=cm_sense}
 N 1680 -780 1550 -780 {lab=cm_sense}
 N 1680 -670 1680 -640 {lab=cm_tailp}
-N 1680 -640 1805 -640 {lab=cm_tailp}
-N 1805 -640 1870 -640 {lab=cm_tailp}
 N 1870 -640 1930 -640 {lab=cm_tailp}
-N 1805 -560 1805 -530 {lab=vss}
-N 1805 -590 1805 -640 {lab=cm_tailp}
-N 1805 -530 1805 -440 {lab=vss}
-N 1845 -560 1885 -560 {lab=ib}
 N 1460 -700 1550 -700 {lab=vcm}
 N 1550 -700 1640 -700 {lab=vcm}
 N 1550 -700 1550 -620 {lab=vcm}
@@ -310,20 +295,21 @@ C {lab_pin.sym} 1170 -700 0 0 {name=l39 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -700 0 1 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -700 0 1 {name=l40 lab=vss}
 C {lab_wire.sym} 1230 -640 0 0 {name=l41 lab=cm_tailn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1275 -560 0 0 {name=M25 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1215 -560 0 0 {name=l42 lab=ib}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -560 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -700 0 1 {name=M15 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2010 -700 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 1930 -700 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -700 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -700 0 0 {name=l45 lab=vss}
 C {lab_wire.sym} 1870 -640 0 0 {name=l46 lab=cm_tailp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1825 -560 0 1 {name=M24 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1885 -560 0 1 {name=l47 lab=ib}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -560 0 1 {name=M24 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1485 -780 0 0 {name=l48 lab=cm_sense}
 T {M15, M16, M17, M23: sensing
 pairs, 1 uA a side} 1190 -860 0 0 0.2 0.2 {}
-T {M24, M25: 1 unit, 2 uA} 1816 -515 0 0 0.2 0.2 {}
+T {M24, M25, M28, M29: half units,
+1 uA each side; R7 and R8 (100 k)
+spread each sense pair over
++-0.2 V of x2 swing} 1500 -515 0 0 0.2 0.2 {}
 T {Wire loads} -1800 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -1750 -280 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -1750 -310 0 0 {name=l49 lab=outp}
@@ -351,3 +337,40 @@ C {sg13g2_pr/cap_cpara.sym} 670 -280 0 0 {name=C14 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 670 -310 0 0 {name=l60 lab=vcm}
 C {lab_pin.sym} -1750 -220 0 0 {name=l61 lab=vss}
 T {lumped wire capacitance of each net} 790 -290 0 0 0.2 0.2 {}
+N 700 -440 1170 -440 {lab=vss}
+N 1170 -440 1420 -440 {lab=vss}
+N 1420 -440 1680 -440 {lab=vss}
+N 1680 -440 1930 -440 {lab=vss}
+N 1170 -640 1230 -640 {lab=cm_tailn}
+N 1230 -640 1265 -640 {lab=cm_tailn}
+N 1325 -640 1370 -640 {lab=cm_refn}
+N 1370 -640 1420 -640 {lab=cm_refn}
+C {sg13g2_pr/rppd.sym} 1295 -640 3 0 {name=R8 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1370 -640 0 0 {name=l200 lab=cm_refn}
+N 1170 -640 1170 -590 {lab=cm_tailn}
+N 1170 -560 1170 -530 {lab=vss}
+N 1170 -530 1170 -440 {lab=vss}
+N 1130 -560 1090 -560 {lab=ib}
+C {lab_pin.sym} 1090 -560 0 0 {name=l42 lab=ib}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -560 0 1 {name=M29 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -640 1420 -590 {lab=cm_refn}
+N 1420 -560 1420 -530 {lab=vss}
+N 1420 -530 1420 -440 {lab=vss}
+N 1460 -560 1500 -560 {lab=ib}
+C {lab_pin.sym} 1500 -560 0 1 {name=l201 lab=ib}
+N 1680 -640 1730 -640 {lab=cm_refp}
+N 1730 -640 1775 -640 {lab=cm_refp}
+N 1835 -640 1870 -640 {lab=cm_tailp}
+C {sg13g2_pr/rppd.sym} 1805 -640 3 0 {name=R7 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1730 -640 0 0 {name=l202 lab=cm_refp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -560 0 0 {name=M28 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1680 -640 1680 -590 {lab=cm_refp}
+N 1680 -560 1680 -530 {lab=vss}
+N 1680 -530 1680 -440 {lab=vss}
+N 1640 -560 1600 -560 {lab=ib}
+C {lab_pin.sym} 1600 -560 0 0 {name=l203 lab=ib}
+N 1930 -640 1930 -590 {lab=cm_tailp}
+N 1930 -560 1930 -530 {lab=vss}
+N 1930 -530 1930 -440 {lab=vss}
+N 1970 -560 2010 -560 {lab=ib}
+C {lab_pin.sym} 2010 -560 0 1 {name=l47 lab=ib}
