@@ -30,7 +30,9 @@ names the part, and that part stands on the pending list.
      - high
      - An amplifier drives a pMOS pass device whose drain holds vref across
        R_ref = 3 R_u to ground. Its gate line biases the pMOS copies, and nMOS
-       biases come from a mirrored copy.
+       biases come from a mirrored copy. The pass device keeps 0.48 V of Vsd
+       at ss_hot and ss_cold, and full scale is 396.5 mV and 392.5 mV there
+       (396.8 mV at tt).
      - reference testbench at ss_hot and ss_cold (pass_vsd_v, fullscale_mv);
        dc_mean
    * - R2
@@ -38,7 +40,11 @@ names the part, and that part stands on the pending list.
        ss_cold and gm2 collapses on large excursions.
      - high
      - x1 sits at 0.75 V from the bias cell's vcm1 and C1 is 4 pF, so x1 swings
-       ±120 mV. Input pairs use L of 1 um in weak inversion.
+       ±120 mV. Input pairs use L of 1 um in weak inversion. At ss_hot and
+       ss_cold the least Vds is 0.28 V and 0.21 V for the OTA pair and tail,
+       0.42 V and 0.32 V for the gm-C tails, and 0.29 V and 0.38 V for the
+       gm-C pair, and gm2 at the x1 extremes keeps 94% and 93% of its value
+       at the centre.
      - ota and gmc testbenches at every corner (tail_vds_min_v, gm_ratio)
    * - R3
      - A sign-only binary search keeps the highest non-positive code and can
@@ -56,8 +62,8 @@ names the part, and that part stands on the pending list.
    * - R5
      - An OTA aimed at 55 dB at tt lands near 50.5 dB at ss_hot.
      - medium
-     - The OTA is designed for 60 dB at tt. It gives 62.0 dB at tt and
-       57.3 dB at ss_hot.
+     - The OTA is designed for 60 dB at tt. It gives 62.0 dB at tt,
+       57.3 dB at ss_hot and 60.5 dB at ss_cold.
      - ota testbench at ss_hot
    * - R6
      - A component table realising the exact coefficients gives about 63 dB
