@@ -10,9 +10,11 @@ The plan was reviewed twice before and during the design, each time by
 reviewers given only the requirements and the plan, who worked concrete cases
 through it. The table below keeps each finding, how it was fixed, and the
 testbench or run that shows the fix. Findings R1 to R8 came from the first
-review, S1 to S5 from the second and T1 to T2 from the review of the first
-whole modulator. A finding whose part is not built yet
-names the part, and that part stands on the pending list.
+review, S1 to S5 from the second and T1 to T3 from the review of the first
+whole modulator. A finding whose part is not built yet names the part, and
+that part stands on the pending list. The figures given for R1, R2 and R5
+come from `signoff sim signoff/alfdelta.toml BENCH` of the reference, ota and
+gmc testbenches at every corner, on the schematics of commit f02cbac.
 
 .. list-table::
    :header-rows: 1
@@ -132,12 +134,13 @@ names the part, and that part stands on the pending list.
        one run of 400 cycles in four at tt and ss_cold, so a row can go
        unmeasured at random.
      - high
-     - Not fixed. The modulator testbenches run with a 1 ns step limit, which
-       cleared the stops at the rising edge in the quantizer census, and the
-       sine record at tt now completes, but 4 of 17 long runs still stop
-       (design failures, section 6.3).
-     - the long runs of every sign-off run; the counts in design failures,
-       section 6.3
+     - The StrongARM tail and the NAND stack nodes of the quantizer, which
+       floated while the latch precharged, each have a 40 nA bleeder, and the
+       configuration allows 500 Newton iterations. The modulator testbenches
+       keep their 1 ns step limit. 48 of 48 census runs of 384 cycles
+       completed with the bleeders (design failures, section 6.5).
+     - the long runs of every sign-off run; the census in design failures,
+       section 6.5
    * - T2
      - At reltol=1e-4 the 2176-cycle sine record alone takes about 49 minutes,
        past the 45 minutes that CI may take.
@@ -145,4 +148,16 @@ names the part, and that part stands on the pending list.
      - The configuration runs at reltol=1e-3. The sine record at tt then
        costs 0.76 s of CPU per cycle, 27.7 minutes in all.
      - CI time in the closing note of each landing
-
+   * - T3
+     - Every leaf schematic was a grid of devices joined by net labels, so its
+       topology could not be read from the drawing, and four cells gave no
+       reason for their sizes.
+     - medium
+     - All six leaf cells are redrawn with wires in signal-flow order, the
+       differential halves mirrored, and a reason beside each device or
+       matched group. tools/netlist_compare.py found the same circuit in the
+       old and new netlist of each cell (38, 48, 78, 3, 46 and 33 devices for
+       ota, gmc, quantizer, dac_switch, bias and trim_dac), and the ota, gmc,
+       quantizer, reference and trim testbenches gave the same figures at tt
+       before and after.
+     - the comparison, run once on the redraw

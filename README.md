@@ -104,7 +104,7 @@ under `build/`.
 | `xschem/` | leaf cells: `ota`, `gmc`, `quantizer`, `dac_switch`, `bias`, `trim_dac` |
 | `spice/` | `integrator1` and the top level `alfdelta` |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
-| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py` |
+| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `netlist_compare.py` (same circuit in two netlists of a cell) |
 | `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design description, design review, design failures |
+| `signoff/` | sign-off configuration, the locked limits and the pending list; `crossed/` holds the crossed corners, run outside CI |
+| `doc/` | design description, design review, design failures, crossed corners |
