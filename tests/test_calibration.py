@@ -41,7 +41,7 @@ def test_sign_follows_the_input():
     # balancing inputs move up by 2 mV.
     found = figures(*balances(-2.0))
     assert found["untrimmed_mv"] == pytest.approx(-2.0)
-    assert found["untrimmed_over_range"] == pytest.approx(2.0 / 12.6)
+    assert found["untrimmed_over_range"] == pytest.approx(-2.0 / 12.6)
 
 
 def test_full_scale_error_cancels():

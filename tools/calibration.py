@@ -63,7 +63,7 @@ def figures(high, low):
         raise Failed(f"the trim half-range is {half_range:.4g} mV, not positive")
     return {
         "untrimmed_mv":         offset,
-        "untrimmed_over_range": abs(offset) / half_range,
+        "untrimmed_over_range": offset / half_range,
         "range_mv":             half_range,
         "step_min_mv":          steps.min(),
         "step_max_mv":          steps.max(),

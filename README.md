@@ -46,7 +46,7 @@ corners and points.
 | gm-C CMFB phase margin | at least 45° | 69.2° (ff_cold) | all | schematic |
 | reference loop phase margin | at least 45° | 61.3° (ff_cold) | all | schematic |
 | trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
-| untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.065, offset sigma 1.33 mV (`signoff sim signoff/alfdelta.toml calibration --corner tt`, later than the CI run) | tt | schematic |
+| untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.105, offset sigma 1.37 mV (`signoff sim signoff/alfdelta.toml calibration --corner tt`, later than the CI run) | tt | schematic |
 | offset after calibration, calibration time, model SNDR, model delay, calibration logic | | not built yet | | |
 
 The project adds rows for the design review's cases. The least Vds of the OTA
