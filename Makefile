@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
-# Makefile  Netlists, unit tests and sign-off runs
+# Makefile  Netlists, layouts, unit tests and sign-off runs
 # ----------------------------------------------------------------------------
 
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+DRAWN     := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 PYTHON    ?= python3
 
-.PHONY: all deps netlist test signoff check demo clean
+.PHONY: all deps netlist layout plots test signoff check demo clean
 
-all: netlist
+all: netlist layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -26,6 +29,24 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Drawn cells from Magic
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Each cell is drawn in a folder of its own, which also takes the kit's
+# generated device cells. Magic exits without a GDS when the script fails.
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { echo "$@: no GDS, see build/layout/$*/magic.log"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# The plots in doc/, committed
+plots: layout
+	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py $(DRAWN:%=build/layout/%.gds) --to doc
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -36,7 +57,7 @@ test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
