@@ -261,10 +261,12 @@ foreach name {DA1l DA1r} {
 hwire m1 $gateA1 -5.2 5.2 0.16
 rect m1 [expr {[at MB0 D] - 0.13}] [expr {[at MB0 D 3] - 0.1}] 0 [expr {$gateA1 + 0.08}]
 
-# ptail: mirror drains joined under the row, one riser in the middle
+# ptail: mirror drains joined under the row, one riser in the middle. A
+# second ptail track above gives an and ap the same neighbours.
 set ptail 5.7
 set an    6.3
 set ap    6.9
+set shield 7.5
 foreach name {MB1a MB1b MB1c MB1d} { sdvia $name D }
 hwire m2 [expr {[at MB1a D 2] - 0.07}] [at MB1a D] [at MB1d D]
 riser 0 [expr {[at MB1a D 2] - 0.07}] $ptail
@@ -280,6 +282,7 @@ foreach sign {-1 1} {
         set name [lindex $order $index][expr {$sign < 0 ? "l" : "r"}]$index
         mos $name nmos 3 0.5 $x $gateA2 [expr {$sign < 0}] top
         drop $name S $ptail
+        via 2 [at $name S] $shield v h
         if {[string match MI1* $name]} {
             drop $name D $an
             riser $x [stub $name 0.45] $inp
@@ -294,6 +297,7 @@ foreach sign {-1 1} {
     vwire m1 [expr {$sign*8.1}] [at $dummy D 2] [at DA1[expr {$sign < 0 ? "l" : "r"}] D 3] 0.77
 }
 track $ptail -6.74 6.74
+track $shield -6.74 6.74
 track $inp -9.0 6.3
 track $inn -6.3 9.0
 
@@ -309,7 +313,7 @@ place R2 $load  17.5 [expr {$ap - 0.5}] 0 R2
 riser [at R1 R2] [at R1 R2 1] $an
 riser [at R2 R2] [at R2 R2 1] $ap
 track $an -17.5 5.86
-track $ap -4.06 17.5
+track $ap -5.86 17.5
 
 # Supply ends of the loads to rail C of vdd
 vwire m2 [at R1 R1] [at R1 R1 1] [lindex $vddrail 1]
@@ -345,11 +349,13 @@ jump $ibx $gateA1 $gateMS12
 # Input pair MS9/MS10, 1u fingers in ABBA order, dummies, tail switch MS11
 # in two halves. Gate contacts face down to the tracks from the preamp.
 set gateB1 17.2
-set apB   15.0
-set anB   15.6
-set clkmB 16.2
-set stail 19.1
-set sdp   19.7
+# an and ap lie on either side of clkm, so that the clock couples into both
+# alike, and sa_dn and sa_dp on either side of sa_tail.
+set anB   15.0
+set clkmB 15.6
+set apB   16.2
+set sdp   19.1
+set stail 19.7
 set sdn   20.3
 foreach sign {-1 1} {
     set flip [expr {$sign < 0}]
@@ -370,7 +376,7 @@ foreach sign {-1 1} {
     vwire m1 [expr {$sign*6.0}] [lindex $vssrail 1] [at DB1$s D 2] 0.77
     rect m1 [expr {$sign*6.0}] [expr {[at MS11$s S 2] + 0.1}] [at MS11$s S] [expr {[at MS11$s S 3] - 0.1}]
 }
-track $apB -1.2 2.0
+track $apB -3.6 3.6
 track $anB -3.6 3.6
 track $clkmB -8.4 8.4
 jump -2.0 $an $anB
@@ -384,8 +390,8 @@ set gateB2 22.15
 set gateB3 25.0
 set bendB  22.75
 set sonB   23.3
-set sopB   23.8
-set clkmB3 24.3
+set clkmB3 23.8
+set sopB   24.3
 foreach sign {-1 1} {
     set flip [expr {$sign < 0}]
     set s [expr {$sign < 0 ? "l" : "r"}]
@@ -397,8 +403,8 @@ foreach sign {-1 1} {
     mos $tailpull  pmos 0.5 0.13 [expr {$sign*6.8}] $gateB3 $flip bottom
     dlink $upper D $lower D
     glink $upper $lower $bendB
-    set x [jog $upper [expr {-$sign*0.8}] $bendB]
-    riser $x $bendB [expr {$sign > 0 ? $sopB : $sonB}]
+    set y [expr {($sign > 0 ? $sopB : $sonB) - 0.55}]
+    riser [jog $upper [expr {-$sign*0.8}] $y] $y [expr {$sign > 0 ? $sopB : $sonB}]
     drop $lower S [expr {$sign > 0 ? $sdn : $sdp}]
     drop $tailpull D [expr {$sign > 0 ? $sdn : $sdp}]
     foreach name [list $upper $precharge $tailpull] { tie $name S [lindex $vddrail 0] }
@@ -411,7 +417,7 @@ foreach sign {-1 1} {
     hwire m2 $y [at $precharge D] [at $upper D]
     via 2 [at $upper D] [expr {$sign > 0 ? $sonB : $sopB}] v h
 }
-track $sdn [at MS9l D] [at MS7 D]
+track $sdn [at MS10l D] [at MS7 D]
 track $sdp [at MS8 D] [at MS10r D]
 track $sonB -1.2 10.0
 track $sopB -10.0 1.2
@@ -583,6 +589,7 @@ set gateE  53.5
 set gateEP 55.4
 set bendE  54.1
 set chain  54.7
+set clkmE  55.25
 set index 0
 foreach {stage wp wn} {MC1 2 1 MC2 2 1 MC3 1 0.5 MC4 1 0.5 MC5 2 1 MC6 4 2} {
     set x [expr {-6.0 + 2.4*$index}]
@@ -593,16 +600,16 @@ foreach {stage wp wn} {MC1 2 1 MC2 2 1 MC3 1 0.5 MC4 1 0.5 MC5 2 1 MC6 4 2} {
     tie ${stage}P S [lindex $vddrail 3]
     tie ${stage}N S [lindex $vssrail 4]
     riser [jog ${stage}P -0.8 $bendE] $bendE $chain
-    via 2 [at ${stage}N D] $chain v h
+    via 2 [at ${stage}N D] [expr {$stage eq "MC6" ? $clkmE : $chain}] v h
     if {$index > 0} { track $chain [expr {$x - 2.4 + 0.255}] [expr {$x - 0.8}] }
     incr index
 }
 track $chain -8.5 -6.8
-track $chain [at MC6N D] 6.9
+track $clkmE 0 [at MC6N D]
 jump -5.0 $chain $clksnD
 jump -2.2 $chain $clksD
-jump  6.9 $chain $clkmB3
-jump  6.9 $clkmB3 $clkmB
+jump  0 $clkmE $clkmB3
+jump  0 $clkmB3 $clkmB
 
 # ----------------------------------------------------------------------------
 # Supplies, taps and wells
