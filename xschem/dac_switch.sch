@@ -15,7 +15,6 @@ C {iopin.sym} -80 200 0 1 {name=p5 lab=tail}
 C {iopin.sym} 160 240 0 0 {name=p6 lab=vss}
 T {minimum L for a small gate charge,
 4u for tail room at ss_cold} -300 105 0 0 0.2 0.2 {}
-T {wire load estimate} 95 200 0 0 0.2 0.2 {}
 N -120 -30 -120 -120 {lab=outp}
 N -120 -120 -200 -120 {lab=outp}
 N 120 -30 120 -120 {lab=outn}
@@ -29,11 +28,7 @@ N 120 80 120 30 {lab=tail}
 N 0 80 0 130 {lab=tail}
 N 0 130 0 200 {lab=tail}
 N 0 200 -80 200 {lab=tail}
-N 0 130 80 130 {lab=tail}
-N 80 190 80 240 {lab=vss}
-N 80 240 160 240 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 0 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 1 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 80 160 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} -120 0 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l2 lab=vss}

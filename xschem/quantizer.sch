@@ -37,9 +37,6 @@ T {gm 0.37 mS at 19.5 uA each
 T {ib diode, 10 uA} -300 325 0 1 0.2 0.2 {}
 T {4 x MB0: 39 uA tail, 1 um L
 for output resistance} 20 385 0 0 0.2 0.2 {}
-T {wire load estimate} 415 212 0 0 0.2 0.2 {}
-T {wire load estimate} -415 212 0 1 0.2 0.2 {}
-T {wire load estimate} 295 352 0 0 0.2 0.2 {}
 T {cross-coupled pairs,
 minimum L for regeneration} 135 710 0 0 0.2 0.2 {}
 T {precharge, 0.5u:
@@ -54,8 +51,6 @@ T {MB1 to MB4 buffer the StrongARM, because the NAND
 input load depends on the held state (hysteresis)} 420 1130 0 0 0.2 0.2 {}
 T {1u NAND devices, set the
 q and qb edges} 140 1130 0 0 0.2 0.2 {}
-T {wire load estimate} 300 1695 0 0 0.2 0.2 {}
-T {wire load estimate} -300 1695 0 1 0.2 0.2 {}
 T {1u pass switches,
 on while clks is low} 180 1890 0 0 0.2 0.2 {}
 T {2u/1u for
@@ -67,20 +62,12 @@ on while clks is high} 280 2215 0 0 0.2 0.2 {}
 T {skewed: strong pull-up, weak pull-down,
 dp and dn cross near 1 V} 870 1975 0 0 0.2 0.2 {}
 T {dout buffer, 1u/0.5u} 975 2280 0 0 0.2 0.2 {}
-T {wire load estimate,
-both DAC switches} 1015 1915 0 0 0.2 0.2 {}
-T {wire load estimate,
-both DAC switches} -1015 1915 0 1 0.2 0.2 {}
-T {wire load estimate} 1075 2225 0 0 0.2 0.2 {}
 T {2u/1u: clks and clks_n
 for the slave switches} -720 2720 0 0 0.2 0.2 {}
 T {half size, delay only: clkm
 trails clks by four inverters} -160 2720 0 0 0.2 0.2 {}
 T {taper up to MS11 and
 the four precharge gates} 400 2720 0 0 0.2 0.2 {}
-T {wire load estimate} -555 2630 0 0 0.2 0.2 {}
-T {wire load estimate} -275 2630 0 0 0.2 0.2 {}
-T {wire load estimate} 845 2630 0 0 0.2 0.2 {}
 N 120 0 120 70 {lab=vdd}
 N 120 130 120 160 {lab=ap}
 N 120 160 120 200 {lab=ap}
@@ -104,10 +91,8 @@ N -300 160 -400 160 {lab=an}
 N -400 160 -560 160 {lab=an}
 N -560 160 -560 900 {lab=an}
 N -560 900 -160 900 {lab=an}
-N 120 300 280 300 {lab=ptail}
 N 0 330 0 360 {lab=vss}
 N 0 360 0 440 {lab=vss}
-N 280 360 280 440 {lab=vss}
 N -200 330 -200 360 {lab=vss}
 N -200 360 -200 440 {lab=vss}
 N -160 330 -140 330 {lab=ib}
@@ -221,7 +206,6 @@ N 740 1560 800 1560 {lab=vss}
 N 160 1310 160 1620 {lab=q}
 N 160 1620 160 1660 {lab=q}
 N 160 1660 160 1800 {lab=q}
-N 160 1660 220 1660 {lab=q}
 N -740 1280 -740 1250 {lab=vdd}
 N -740 1400 -740 1430 {lab=vss}
 N -780 1280 -780 1340 {lab=sa_op}
@@ -266,7 +250,6 @@ N -740 1560 -800 1560 {lab=vss}
 N -160 1310 -160 1620 {lab=qb}
 N -160 1620 -160 1660 {lab=qb}
 N -160 1660 -160 1800 {lab=qb}
-N -160 1660 -220 1660 {lab=qb}
 N -800 1200 -740 1200 {lab=vdd}
 N -740 1200 -580 1200 {lab=vdd}
 N -580 1200 -340 1200 {lab=vdd}
@@ -379,7 +362,6 @@ N -680 2650 -680 2700 {lab=vss}
 N -680 2560 -620 2560 {lab=clks_n}
 N -620 2560 -570 2560 {lab=clks_n}
 N -570 2560 -440 2560 {lab=clks_n}
-N -570 2620 -570 2700 {lab=vss}
 N -400 2500 -400 2470 {lab=vdd}
 N -400 2620 -400 2650 {lab=vss}
 N -440 2500 -440 2560 {lab=clks_n}
@@ -391,7 +373,6 @@ N -400 2650 -400 2700 {lab=vss}
 N -400 2560 -340 2560 {lab=clks}
 N -340 2560 -290 2560 {lab=clks}
 N -290 2560 -160 2560 {lab=clks}
-N -290 2620 -290 2700 {lab=vss}
 N -120 2500 -120 2470 {lab=vdd}
 N -120 2620 -120 2650 {lab=vss}
 N -160 2500 -160 2560 {lab=clks}
@@ -433,7 +414,6 @@ N 720 2650 720 2700 {lab=vss}
 N 720 2560 780 2560 {lab=clkm}
 N 780 2560 830 2560 {lab=clkm}
 N 830 2560 900 2560 {lab=clkm}
-N 830 2620 830 2700 {lab=vss}
 N -760 2420 -680 2420 {lab=vdd}
 N -680 2420 -400 2420 {lab=vdd}
 N -400 2420 -120 2420 {lab=vdd}
@@ -457,9 +437,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -140 230 0 0 {name=MI1 l=0.5u w=12u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 230 0 1 {name=MI2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -120 100 0 1 {name=R1 w=0.5u l=24.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=R2 w=0.5u l=24.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 400 190 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -400 190 0 1 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 280 330 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 2500 0 0 {name=MC1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 2620 0 0 {name=MC1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 2500 0 0 {name=MC2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -472,9 +449,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 420 2500 0 0 {name=MC5P l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2620 0 0 {name=MC5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2500 0 0 {name=MC6P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2620 0 0 {name=MC6N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 830 2590 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -290 2590 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -570 2590 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 660 0 1 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 660 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 660 0 1 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -502,8 +476,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -360 1280 0 0 {name=MQBPA l=0.13u w=1u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 1280 0 1 {name=MQBPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -360 1400 0 0 {name=MQBNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 1490 0 1 {name=MQBNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 220 1690 0 0 {name=C7 model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -220 1690 0 1 {name=C8 model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 1830 2 1 {name=MTP1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 1830 0 1 {name=MTP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MLP1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -526,15 +498,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -840 1800 0 1 {name=MDNP l=0.13u w=4u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} -840 1920 0 1 {name=MDNN l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 2100 0 0 {name=MDOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 2220 0 0 {name=MDON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 1890 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1000 1890 0 1 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1060 2190 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 120 230 0 0 {name=l1 lab=vss}
 C {lab_wire.sym} 300 160 0 1 {name=l2 lab=ap}
-C {lab_pin.sym} 400 220 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -120 230 0 1 {name=l4 lab=vss}
 C {lab_wire.sym} -300 160 0 0 {name=l5 lab=an}
-C {lab_pin.sym} -400 220 0 1 {name=l6 lab=vss}
 C {lab_wire.sym} 60 300 0 1 {name=l7 lab=ptail}
 C {lab_pin.sym} 120 780 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 120 900 0 0 {name=l9 lab=vss}
@@ -559,14 +526,12 @@ C {lab_wire.sym} 480 1340 0 0 {name=l27 lab=set_n}
 C {lab_pin.sym} 340 1400 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 420 1445 0 1 {name=l29 lab=q_mid}
 C {lab_pin.sym} 800 1560 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 220 1720 0 1 {name=l31 lab=vss}
 C {lab_wire.sym} 160 1620 0 1 {name=l32 lab=q}
 C {lab_wire.sym} -680 1340 0 1 {name=l33 lab=reset}
 C {lab_wire.sym} -480 1340 0 1 {name=l34 lab=reset_n}
 C {lab_pin.sym} -340 1400 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -420 1445 0 0 {name=l36 lab=qb_mid}
 C {lab_pin.sym} -800 1560 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} -220 1720 0 0 {name=l38 lab=vss}
 C {lab_wire.sym} -160 1620 0 0 {name=l39 lab=qb}
 C {lab_pin.sym} -800 1200 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 160 1830 0 1 {name=l41 lab=vss}
@@ -579,7 +544,6 @@ C {lab_pin.sym} 620 1970 0 0 {name=l47 lab=vss}
 C {lab_wire.sym} 680 1860 0 1 {name=l48 lab=sp_y}
 C {lab_pin.sym} 860 1750 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 860 1970 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1000 1920 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 700 2050 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 700 2270 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 260 2160 0 1 {name=l54 lab=vss}
@@ -597,7 +561,6 @@ C {lab_pin.sym} -620 1970 0 1 {name=l65 lab=vss}
 C {lab_wire.sym} -680 1860 0 0 {name=l66 lab=sn_y}
 C {lab_pin.sym} -860 1750 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} -860 1970 0 1 {name=l68 lab=vss}
-C {lab_pin.sym} -1000 1920 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} -700 2050 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} -700 2270 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} -260 2160 0 0 {name=l72 lab=vss}
@@ -607,7 +570,6 @@ C {lab_pin.sym} -560 2160 0 0 {name=l75 lab=clks_n}
 C {lab_wire.sym} -620 2190 0 0 {name=l76 lab=sn_z}
 C {lab_pin.sym} 960 2050 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 960 2270 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 1060 2220 0 0 {name=l79 lab=vss}
 C {lab_wire.sym} -620 2560 0 1 {name=l80 lab=clks_n}
 C {lab_wire.sym} -340 2560 0 1 {name=l81 lab=clks}
 C {lab_wire.sym} -60 2560 0 1 {name=l82 lab=clkd1}
