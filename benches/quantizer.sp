@@ -78,13 +78,15 @@ XC2n   zn  0   cap_cmim w=25.76u l=25.76u m=1
 .control
 let per    = 15.625e-9
 let tfirst = 2.05e-9
+let small  = 0.1e-3
+let large  = 100e-3
 
 * Trip point search from each side
-* Every trial puts one sample 100 mV on the other side ahead of the sample that is read. The DAC2
-* current through the 50 ohm input resistors moves x2 by 0.28 mV against the last decision, so the
-* hysteresis read here is about 0.56 mV below the quantizer's own.
-let small = 0.1e-3
-let large = 100e-3
+* Every trial puts two samples 100 mV on the other side ahead of the sample that is read, and the
+* toggling runs repeat that history ahead of their 0.1 mV sample, with the same time step. A
+* decision 0.1 mV from the trip point follows both: the DAC2 current through the 50 ohm input
+* resistors moves x2 by 0.28 mV with the last decisions, and at ff_cold a 20 ps step limit alone
+* turned one. The hysteresis read here is about 0.56 mV below the quantizer's own.
 let trips = vector(2)*0
 let side  = 0
 while side < 2
@@ -96,9 +98,10 @@ while side < 2
     let mid   = (low + high)/2
     let first = mid + prior
     alterparam d0 = $&first
-    alterparam d1 = $&mid
+    alterparam d1 = $&first
+    alterparam d2 = $&mid
     reset
-    tran 10p 28n
+    tran 10p 44n 0 20p
     let last = length(time) - 1
     if v(dout)[last] > v(vdd)[last]/2
       let high = mid
@@ -114,61 +117,74 @@ end
 let rising  = trips[0]
 let falling = trips[1]
 
-* Toggling sequence
-let d0 = rising - large
-let d1 = rising - large
-let d2 = rising + small
-let d3 = falling - large
-let d4 = rising + large
-let d5 = falling - small
-let d6 = rising + large
-let d7 = falling - large
-alterparam d0 = $&d0
-alterparam d1 = $&d1
-alterparam d2 = $&d2
-alterparam d3 = $&d3
-alterparam d4 = $&d4
-alterparam d5 = $&d5
-alterparam d6 = $&d6
-alterparam d7 = $&d7
-reset
-tran 10p 130n 0 20p
+* Toggling runs, one from each side: sample 2 is 0.1 mV past that side's trip point, sample 3
+* 100 mV past the other's, sample 4 100 mV past its own
+let delay  = vector(6)*0
+let margin = vector(2)*0
+let isupply = 0
+let side = 0
+while side < 2
+  let sign  = 1 - 2*side
+  let trip  = trips[$&side]
+  let otherside = 1 - side
+  let other = trips[$&otherside]
+  let d0 = trip - sign*large
+  let d2 = trip + sign*small
+  let d3 = other - sign*large
+  let d4 = trip + sign*large
+  alterparam d0 = $&d0
+  alterparam d1 = $&d0
+  alterparam d2 = $&d2
+  alterparam d3 = $&d3
+  alterparam d4 = $&d4
+  alterparam d5 = $&d3
+  alterparam d6 = $&d4
+  alterparam d7 = $&d3
+  reset
+  tran 10p 130n 0 20p
 
-* Delays and hold margin
-* The slave counts as opaque when clks crosses half supply, and the hold margin is the time from
-* there to the first SR output crossing, taken on the two 100 mV samples.
-let vhalf  = v(vdd)[0]/2
-let delay  = vector(8)*0
-let margin = vector(8)*0
-let index  = 2
-while index < 6
-  let edge   = tfirst + index*per
-  let before = edge + 0.3*per
-  let after  = edge + 0.95*per
-  let opened = edge - 0.25*per
-  let tclock = 0
-  let tdac   = 0
-  let tslave = 0
-  let tq     = 0
-  let tqb    = 0
-  meas tran tclock when v(clk)=$&vhalf rise=1 td=$&opened > /dev/null
-  meas tran ibefore find i(vam1p) at=$&before > /dev/null
-  meas tran iafter find i(vam1p) at=$&after > /dev/null
-  let imid = (ibefore + iafter)/2
-  meas tran tdac when i(vam1p)=$&imid cross=1 td=$&before > /dev/null
-  let delay[$&index] = tdac - tclock
-  meas tran tslave when v(xq.clks)=$&vhalf rise=1 td=$&opened > /dev/null
-  meas tran tq when v(xq.q)=$&vhalf cross=1 td=$&opened > /dev/null
-  meas tran tqb when v(xq.qb)=$&vhalf cross=1 td=$&opened > /dev/null
-  let margin[$&index] = min(tq, tqb) - tslave
-  let index = index + 1
+  * Delays, clock pin to DAC1 current midpoint
+  let vhalf = v(vdd)[0]/2
+  foreach index 2 3 4
+    let edge   = tfirst + $index*per
+    let before = edge + 0.3*per
+    let after  = edge + 0.95*per
+    let opened = edge - 0.25*per
+    let tclock = 0
+    let tdac   = 0
+    meas tran tclock when v(clk)=$&vhalf rise=1 td=$&opened > /dev/null
+    meas tran ibefore find i(vam1p) at=$&before > /dev/null
+    meas tran iafter find i(vam1p) at=$&after > /dev/null
+    let imid = (ibefore + iafter)/2
+    meas tran tdac when i(vam1p)=$&imid cross=1 td=$&before > /dev/null
+    let slot = 3*side + $index - 2
+    let delay[$&slot] = tdac - tclock
+
+    * The slave counts as opaque when clks crosses half supply, and the hold margin is the time
+    * from there to the first SR output crossing, taken on the 100 mV samples of the first run.
+    if side = 0
+      if $index > 2
+        let tslave = 0
+        let tq     = 0
+        let tqb    = 0
+        meas tran tslave when v(xq.clks)=$&vhalf rise=1 td=$&opened > /dev/null
+        meas tran tq when v(xq.q)=$&vhalf cross=1 td=$&opened > /dev/null
+        meas tran tqb when v(xq.qb)=$&vhalf cross=1 td=$&opened > /dev/null
+        let hold = $index - 3
+        let margin[$&hold] = min(tq, tqb) - tslave
+      end
+    end
+  end
+  if side = 0
+    let tstart = tfirst + 2*per
+    let tstop  = tfirst + 6*per
+    meas tran supply avg i(vdd) from=$&tstart to=$&tstop > /dev/null
+    let isupply[0] = supply
+  end
+  destroy all
+  let side = side + 1
 end
-
-* Samples 2 and 5 are 0.1 mV past the trip point, samples 4 and 3 are 100 mV past it
-let change = max(abs(delay[2] - delay[4]), abs(delay[5] - delay[3]))
-let tstart = tfirst + 2*per
-let tstop  = tfirst + 6*per
-meas tran isupply avg i(vdd) from=$&tstart to=$&tstop > /dev/null
+let change = max(abs(delay[0] - delay[2]), abs(delay[3] - delay[5]))
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -178,23 +194,21 @@ let trip_mv = (rising + falling)/2*1e3
 print trip_mv
 let hysteresis_mv = (rising - falling)*1e3
 print hysteresis_mv
-let delay_small_ns = delay[2]*1e9
+let delay_small_ns = delay[0]*1e9
 print delay_small_ns
-let delay_small_ns = delay[5]*1e9
+let delay_small_ns = delay[3]*1e9
 print delay_small_ns
-let delay_large_ns = delay[4]*1e9
+let delay_large_ns = delay[2]*1e9
 print delay_large_ns
-let delay_large_ns = delay[3]*1e9
+let delay_large_ns = delay[5]*1e9
 print delay_large_ns
 let delay_change_pct = 100*change/per
 print delay_change_pct
-let index = 2
-while index < 6
-  let eld_ratio = delay[$&index]/per
+foreach slot 0 1 2 3 4 5
+  let eld_ratio = delay[$slot]/per
   print eld_ratio
-  let index = index + 1
 end
-let hold_margin_ps = min(margin[3], margin[4])*1e12
+let hold_margin_ps = min(margin[0], margin[1])*1e12
 print hold_margin_ps
 let supply_ua = -isupply*1e6
 print supply_ua
