@@ -28,9 +28,8 @@ The figures below come from the `signoff run signoff/alfdelta.toml` that
 configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF OPEN after
 32 minutes on 8 cores. `signoff sim` runs of the same benches on the same
 sources gave the same figures and the same stops. Every block was simulated
-from its schematic netlist with estimated wire loads. Nothing is extracted yet
-and the model is not built yet. Each figure is the worst over the row's
-corners and points.
+from its schematic netlist with estimated wire loads, and the model is not
+built yet. Each figure is the worst over the row's corners and points.
 
 | row | limit | worst figure | corners | source |
 |---|---|---|---|---|
@@ -38,8 +37,8 @@ corners and points.
 | SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 66.3 dB | tt | schematic |
 | supply power while converting | at most 1.2 mW | 0.525 mW | tt | schematic |
 | start-up, bias and both common modes settled | at most 10 us | 11.5 us (ff_cold), not met; ss_cold stopped in ngspice | all | schematic |
-| clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.004% | all | schematic |
-| excess loop delay | 0.45 to 0.60 T | 0.509 to 0.530 T | all | schematic |
+| clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.0006% (ss_hot) | all | extracted |
+| excess loop delay | 0.45 to 0.60 T | 0.511 to 0.533 T | all | extracted |
 | OTA DC gain | at least 50 dB | 57.3 dB (ss_hot) | all | schematic |
 | first integrator loop phase margin | at least 60° | 62.8° (ff_cold) | all | schematic |
 | OTA CMFB phase margin | at least 45° | 56.3° (ff_cold) | all | schematic |
@@ -54,6 +53,11 @@ gm-C pair over the combined x1 and x2 swing 0.30 V (ss_hot), against 0.1 V.
 After a 1 ms supply ramp the reference current is within 0.13% of its steady
 value, and from its pass gate forced to the supply it reaches 80% in 3.4 us
 at most. Unmet rows and parts not built yet stand in `signoff/pending`.
+
+The quantizer and DAC switch are now drawn and every bench simulates their
+extracted netlists, so the two quantizer rows above come from `signoff sim`
+runs of the quantizer bench on the extracted cells (doc/design.rst, section
+5), while the other rows are still those of the schematic run.
 
 Four of the 17 long modulator runs stopped in ngspice with a time step too
 small: dc_mean at ss_cold with 0 input and at ff_cold with -50% and 0 input,
@@ -86,6 +90,9 @@ The project needs these tools, which it does not install itself:
 | `signoff` | the sign-off command; `signoff help` describes it |
 | ngspice 45 | every transistor bench |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
+| Magic 8.3 | draws the quantizer and DAC switch from `layout/` with the PDK's magicrc, and extracts them for `signoff` |
+| KLayout with its Python module | the PDK's DRC deck inside `signoff`, and the layout plots of `make plots` |
+| netgen | LVS inside `signoff` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models and xschem symbols |
 | Python 3 with NumPy and pytest | spectrum and bit-mean measurements, unit tests (`make deps` installs both) |
 
@@ -102,9 +109,10 @@ under `build/`.
 | path | content |
 |---|---|
 | `xschem/` | leaf cells: `ota`, `gmc`, `quantizer`, `dac_switch`, `bias`, `trim_dac` |
+| `layout/` | Magic scripts that draw `quantizer` and `dac_switch` (`make layout`) |
 | `spice/` | `integrator1` and the top level `alfdelta` |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
-| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py` |
+| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`, and the layout plots: `plot_layout.py` |
 | `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design description, design review, design failures |
+| `signoff/` | sign-off configurations of the modulator and the two drawn cells, the locked limits and the pending list |
+| `doc/` | design description, design review, design failures, layout plots |
