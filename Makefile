@@ -56,17 +56,23 @@ deps:
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole
+# Every configuration in signoff/, whole. They run side by side, so the drawn
+# cells take the cores that the modulator's sine record leaves idle, and each
+# log is printed once its run ends.
 signoff: netlist layout
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/log; runs=; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/log/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; status=0; for run in $$runs; do \
+	    wait $${run%%:*} || status=1; \
+	    echo "== signoff run signoff/$${run#*:}.toml"; cat build/log/$${run#*:}.log; \
 	done; exit $$status
 
 check: test signoff
 
 # The modulator converting a tone at typical, with its SNDR and power
-demo: deps netlist
+demo: deps netlist layout
 	signoff sim signoff/alfdelta.toml sine power --corner tt
 
 clean:

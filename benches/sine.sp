@@ -37,6 +37,11 @@ Vt0    t0    0     0
 Xdut   vdd 0 inp inn vref clk t5 t4 t3 t2 t1 t0 dout alfdelta
 
 .save v(dout)
+* A relative tolerance of 5e-4 keeps the SNDR within 1 dB of a run at 1e-4
+* (67.75 dB against 67.17 dB, 65.86 dB at 1e-3) at 1.3 times the time points
+* of 1e-3. The record runs at tt alone, and keeps the plain clock to stay
+* inside the CI time (design failures, section 6.6).
+.option reltol=5e-4
 * The 1 ns step limit is a simulator workaround. After a long step between
 * clock edges, the first step at the next rising edge could fail to converge
 * and the run stopped (design failures, section 6.3).

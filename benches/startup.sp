@@ -12,8 +12,14 @@
 Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
 Vrefs  vrefs 0     0.6
 Rref   vrefs vref  1k
-* The clock starts 0.5 us after the supply is up
-Vclk   ck    0     PULSE(0 {vdd} {96*tclk} 100p 100p {tclk/2-100p} {tclk})
+* The clock starts 0.5 us after the supply is up. It is the same 100 ps edged
+* square wave written as a repeating PWL, with extra corners on its high level
+* from 0.2 ns to 1.6 ns after each rising edge. Each corner is a breakpoint,
+* which holds the time step near 20 ps while the master latch regenerates, a
+* simulator aid against runs that stopped there (design failures, section
+* 6.6).
+Vclk   ck    0     PWL(0 0 100p {vdd} 200p {vdd} 400p {vdd} 600p {vdd} 800p {vdd} 1n {vdd}
++                  1.2n {vdd} 1.4n {vdd} 1.6n {vdd} {tclk/2} {vdd} {tclk/2+100p} 0 {tclk} 0) r=0 td={96*tclk}
 Rclk   ck    clk   50
 
 Vip    ip    0     0.6
