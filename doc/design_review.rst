@@ -103,9 +103,12 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - No configuration checks DRC or LVS of the drawn quantizer and DAC
        switch, so a layout that cannot be made would pass.
      - high
-     - A configuration of kind analog will hold the drawn cells and their
-       extracted delay rows when they are drawn.
-     - layout, not drawn yet
+     - The quantizer and DAC switch are drawn in Magic, and each has a
+       configuration of kind analog with DRC, LVS, extracted capacitance and
+       one row on its own testbench. The modulator configuration simulates
+       both extracted cells.
+     - signoff/quantizer.toml and signoff/dac_switch.toml; the planted
+       layout fault (a crossed StrongARM wire), caught by LVS
    * - S3
      - A reference amplifier biased from I_ref can stay at zero current on a
        slow supply ramp.
@@ -137,16 +140,21 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - The StrongARM tail and the NAND stack nodes of the quantizer, which
        floated while the latch precharged, each have a 40 nA bleeder, and the
        configuration allows 500 Newton iterations. The modulator testbenches
-       keep their 1 ns step limit. 48 of 48 census runs of 384 cycles
-       completed with the bleeders (design failures, section 6.5).
+       keep their 1 ns step limit, and the clocks of dc_mean, power and
+       startup have breakpoints through the master latch's regeneration,
+       which cleared the stops that the extracted quantizer brought back at
+       ss_cold. 48 of 48 census runs of 384 cycles completed with the
+       bleeders, and 8 of 8 at ss_cold with the breakpoints and the
+       extracted cells (design failures, sections 6.5 and 6.6).
      - the long runs of every sign-off run; the census in design failures,
        section 6.5
    * - T2
      - At reltol=1e-4 the 2176-cycle sine record alone takes about 49 minutes,
        past the 45 minutes that CI may take.
      - medium
-     - The configuration runs at reltol=1e-3. The sine record at tt then
-       costs 0.76 s of CPU per cycle, 27.7 minutes in all.
+     - The configuration runs at reltol=1e-3, and the sine record at
+       reltol=5e-4, which keeps its SNDR within 0.6 dB of a run at 1e-4
+       (design failures, section 6.6). CI_TIME
      - CI time in the closing note of each landing
    * - T3
      - Every leaf schematic was a grid of devices joined by net labels, so its
