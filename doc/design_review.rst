@@ -155,7 +155,8 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - The configuration runs at reltol=1e-3, and the sine record at
        reltol=5e-4, which keeps its SNDR within 0.6 dB of a run at 1e-4
        (design failures, section 6.6). The configurations run side by side,
-       so the drawn cells take cores that the sine record leaves idle.
+       so the drawn cells take cores that the sine record leaves idle. The
+       whole .ci/run of commit b93c0aa took 25 minutes on 8 cores.
      - CI time in the closing note of each landing
    * - T3
      - Every leaf schematic was a grid of devices joined by net labels, so its

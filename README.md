@@ -24,46 +24,44 @@ which gives the direct path without a third DAC.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit e6f44c6, at the four corners of the
-configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF OPEN after
-32 minutes on 8 cores. `signoff sim` runs of the same benches on the same
-sources gave the same figures and the same stops. Every block was simulated
-from its schematic netlist with estimated wire loads, and the model is not
-built yet. Each figure is the worst over the row's corners and points.
+`.ci/run` made in a fresh clone of commit b93c0aa, at the four corners of the
+configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF OPEN. The
+whole `.ci/run`, with the runs of the two drawn cells beside it, took 25
+minutes on 8 cores. The quantizer and both DAC switches were simulated from
+their extracted layouts, and the OTA, gm-C stage, bias cell and trim DAC from
+their schematics with estimated wire loads. The model is not built yet. Each
+figure is the worst over the row's corners and points.
 
 | row | limit | worst figure | corners | source |
 |---|---|---|---|---|
-| mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (ss_cold, -50%) in 9 of 12 runs; 3 stopped in ngspice | all | schematic |
-| SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 66.3 dB | tt | schematic |
-| supply power while converting | at most 1.2 mW | 0.525 mW | tt | schematic |
-| start-up, bias and both common modes settled | at most 10 us | 11.5 us (ff_cold), not met; ss_cold stopped in ngspice | all | schematic |
+| mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (ss_cold, -50%) | all | extracted quantizer |
+| SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 67.2 dB | tt | extracted quantizer |
+| supply power while converting | at most 1.2 mW | 0.526 mW | tt | extracted quantizer |
+| start-up, bias and both common modes settled | at most 10 us | 6.08 us (ss_cold) | all | extracted quantizer |
 | clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.0006% (ss_hot) | all | extracted |
 | excess loop delay | 0.45 to 0.60 T | 0.511 to 0.533 T | all | extracted |
 | OTA DC gain | at least 50 dB | 57.3 dB (ss_hot) | all | schematic |
 | first integrator loop phase margin | at least 60° | 62.8° (ff_cold) | all | schematic |
 | OTA CMFB phase margin | at least 45° | 56.3° (ff_cold) | all | schematic |
-| gm-C CMFB phase margin | at least 45° | 69.2° (ff_cold) | all | schematic |
+| gm-C CMFB phase margin | at least 45° | 75.5° (ff_cold) | all | schematic |
 | reference loop phase margin | at least 45° | 61.3° (ff_cold) | all | schematic |
 | trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
-| untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.105, offset sigma 1.37 mV (`signoff sim signoff/alfdelta.toml calibration --corner tt`, later than the CI run) | tt | schematic |
+| untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.106 (offset sigma 1.38 mV) | tt | extracted quantizer |
 | offset after calibration, calibration time, model SNDR, model delay, calibration logic | | not built yet | | |
 
 The project adds rows for the design review's cases. The least Vds of the OTA
 input pair is 0.21 V (ss_cold), of the gm-C tails 0.32 V (ss_cold) and of the
-gm-C pair over the combined x1 and x2 swing 0.30 V (ss_hot), against 0.1 V.
+gm-C pair over the combined x1 and x2 swing 0.29 V (ss_hot), against 0.1 V.
 After a 1 ms supply ramp the reference current is within 0.13% of its steady
 value, and from its pass gate forced to the supply it reaches 80% in 3.4 us
-at most. Unmet rows and parts not built yet stand in `signoff/pending`.
+at most. Parts not built yet and their rows stand in `signoff/pending`.
 
-The quantizer and DAC switch are now drawn and every bench simulates their
-extracted netlists, so the two quantizer rows above come from `signoff sim`
-runs of the quantizer bench on the extracted cells (doc/design.rst, section
-6), while the other rows are still those of the schematic run.
-
-Four of the 17 long modulator runs stopped in ngspice with a time step too
-small: dc_mean at ss_cold with 0 input and at ff_cold with -50% and 0 input,
-and startup at ss_cold (design failures, section 6.3). The sine record at tt
-runs to its end in 27.7 minutes of CPU, 0.76 s a cycle.
+The drawn cells have configurations of their own, `signoff/quantizer.toml`
+and `signoff/dac_switch.toml`, which ended in SIGNOFF PASS in the same run:
+no DRC error, an LVS match, and their own rows at the four corners (design,
+section 6). Every long modulator run of the sign-off ran to its end. The sine
+record at tt took 179205 time points. Block testbenches at crossed corners
+are in `doc/corners.rst`.
 
 ## 2. Use
 
@@ -78,7 +76,7 @@ make demo
 make check
 ```
 
-`make demo` takes about 30 minutes on one core for the whole record. The
+`make demo` takes about 25 minutes on one core for the whole record. The
 transistor benches can be run one at a time while designing, for example
 `signoff sim signoff/alfdelta.toml ota --corner ss_hot`.
 
