@@ -1,0 +1,390 @@
+// ----------------------------------------------------------------------------
+// alfdelta_model.sv  Real-number model of the modulator loop
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+module alfdelta_model (
+    input  logic       clk,
+    input  real        vin,
+    input  logic [5:0] trim,
+    output logic       dout
+);
+
+    // ------------------------------------------------------------------------
+    // Parameters, read from +model=FILE
+    // ------------------------------------------------------------------------
+
+    localparam int  TABLE = 128;
+    localparam real UNSET = -1e300;
+    localparam real PI   = 3.141592653589793;
+
+    real r_in, c1, c_sum, ota_gain, ota_pole_hz, i1;
+    real gm_table_x[TABLE], gm_table_y[TABLE];
+    real g_out, r_z, c2, i2;
+    real q_trip, dac_rise, dac_fall;
+    real delay_x[TABLE], delay_y[TABLE];
+    real side_log[2][TABLE], side_delay[2][TABLE];    // ln|v| and delay, below and above the trip point
+    int  side_points[2];
+    real trim_step[64];
+    real noise_v, jitter_rms, offset;
+    int  gm_points, delay_points;
+
+    // Clock edges lag clk by a fixed latency, so that an edge with negative
+    // jitter can still be scheduled.
+    localparam real LATENCY   = 0.1;    // ns
+    localparam real STEP_MAX  = 2.0;    // ns, between events
+    localparam real NOISE_DT  = 2.0;    // ns, noise sample-and-hold
+    localparam real RAMP_CUTS = 4;
+
+    int  seed_jitter, seed_noise;
+    bit  noise_on, jitter_on;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    real vs, x1, vc, x2;        // summing node, integrator outputs (differential V)
+    real time_now;              // ns, state is valid here
+    real u_held;                // input over the interval being integrated
+    int  trim_held;
+    real noise_now, noise_next_time;
+    real s_from, s_to, ramp_start, ramp_end;   // DAC state, -1 or +1, and its edge
+    real rise_time;             // last rising clk edge, for the half period
+    bit  decision;
+    real decision_delay;
+
+    // ------------------------------------------------------------------------
+    // Numerics
+    // ------------------------------------------------------------------------
+
+    // (exp(a h) - 1) / a without the cancellation at small a h
+    function automatic real growth(input real a, input real h);
+        real ah;
+        ah = a * h;
+        if (ah > -1e-6 && ah < 1e-6) return h * (1.0 + ah / 2.0 + ah * ah / 6.0);
+        return ($exp(ah) - 1.0) / a;
+    endfunction
+
+    // Jitter and noise draw from separate streams, so either can be
+    // switched off without moving the other.
+    function automatic real gaussian(input bit for_noise);
+        real first, second;
+        if (for_noise) begin
+            first  = ($unsigned($random(seed_noise)) + 1.0) / 4294967297.0;
+            second = ($unsigned($random(seed_noise)) + 1.0) / 4294967297.0;
+        end else begin
+            first  = ($unsigned($random(seed_jitter)) + 1.0) / 4294967297.0;
+            second = ($unsigned($random(seed_jitter)) + 1.0) / 4294967297.0;
+        end
+        return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
+    endfunction
+
+    function automatic real gm_current(input real x);
+        int k;
+        if (x <= gm_table_x[0]) return gm_table_y[0];
+        if (x >= gm_table_x[gm_points - 1]) return gm_table_y[gm_points - 1];
+        k = 1;
+        while (gm_table_x[k] < x) k++;
+        return gm_table_y[k - 1] + (gm_table_y[k] - gm_table_y[k - 1])
+               * (x - gm_table_x[k - 1]) / (gm_table_x[k] - gm_table_x[k - 1]);
+    endfunction
+
+    // Delay from the sampling edge to the DAC current's midpoint, from the
+    // table of its side of the trip point, linear in log|v| between points
+    // and held beyond the ends.
+    function automatic real quantizer_delay(input real overdrive);
+        real x;
+        int side, k, count;
+        side  = (overdrive > 0) ? 1 : 0;
+        count = side_points[side];
+        x = $ln(((overdrive < 0) ? -overdrive : overdrive) + 1e-12);
+        if (x <= side_log[side][0]) return side_delay[side][0];
+        if (x >= side_log[side][count - 1]) return side_delay[side][count - 1];
+        k = 1;
+        while (side_log[side][k] < x) k++;
+        return side_delay[side][k - 1] + (side_delay[side][k] - side_delay[side][k - 1])
+               * (x - side_log[side][k - 1]) / (side_log[side][k] - side_log[side][k - 1]);
+    endfunction
+
+    function automatic real dac_state(input real t);
+        if (t <= ramp_start) return s_from;
+        if (t >= ramp_end) return s_to;
+        return s_from + (s_to - s_from) * (t - ramp_start) / (ramp_end - ramp_start);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Loop equations over one interval of constant inputs
+    // ------------------------------------------------------------------------
+    //   (C1 + Cs) dvs/dt = (u - vs)/R_in + 2 s I1 - C1 dx1/dt
+    //   dx1/dt           = wp (A vs - x1)
+    //   per side of x2:  i = gm(x1) + s I2 - g_out x2/2,  x2/2 = vc + R_z i,  C2 dvc/dt = i
+
+    task automatic integrate(input real h, input real u, input real s);
+        real wp, m11, m12, m21, m22, b1, half_trace, det, root, l1, l2;
+        real e1, e2, f1, f2, vs0, x10, x1_start;
+        real a, j2, y0;
+
+        // integrator 1, exactly, through the two eigenvalues
+        wp  = 2.0 * PI * ota_pole_hz * 1e-9;                      // per ns
+        m11 = -(1.0 / r_in + c1 * ota_gain * wp * 1e9) / (c1 + c_sum) * 1e-9;
+        m12 = c1 * wp / (c1 + c_sum);
+        m21 = wp * ota_gain;
+        m22 = -wp;
+        b1  = (u / r_in + 2.0 * s * i1) / (c1 + c_sum) * 1e-9;
+        half_trace = (m11 + m22) / 2.0;
+        det  = m11 * m22 - m12 * m21;
+        root = $sqrt(half_trace * half_trace - det);
+        l2 = half_trace - root;
+        l1 = det / l2;              // the slow root, free of cancellation
+        e1 = $exp(l1 * h);
+        e2 = $exp(l2 * h);
+        f1 = growth(l1, h);
+        f2 = growth(l2, h);
+        vs0 = vs;
+        x10 = x1;
+        x1_start = x1;
+
+        // x(h) = E x0 + F b, E and F from M by Sylvester's formula
+        vs = ((e1 * (m11 - l2) - e2 * (m11 - l1)) * vs0 + (e1 - e2) * m12 * x10
+              + (f1 * (m11 - l2) - f2 * (m11 - l1)) * b1) / (l1 - l2);
+        x1 = ((e1 - e2) * m21 * vs0 + (e1 * (m22 - l2) - e2 * (m22 - l1)) * x10
+              + (f1 - f2) * m21 * b1) / (l1 - l2);
+
+        // integrator 2, gm held at its mean over the interval
+        j2 = (gm_current(x1_start) + gm_current(x1)) / 2.0 + s * i2;
+        a  = g_out / (c2 * (1.0 + r_z * g_out)) * 1e-9;
+        vc = vc * $exp(-a * h) + j2 / (c2 * (1.0 + r_z * g_out)) * 1e-9 * growth(-a, h);
+        update_x2(s);
+    endtask
+
+    task automatic update_x2(input real s);
+        real j;
+        j  = gm_current(x1) + s * i2;
+        x2 = 2.0 * (vc + r_z * j) / (1.0 + r_z * g_out);
+    endtask
+
+    // Bring the state from time_now to t. Intervals end at the DAC ramp's
+    // corners, at noise samples and at STEP_MAX, and inside the ramp at a
+    // quarter of its length, with the DAC state at the interval's middle.
+    task automatic advance(input real t);
+        real stop, h, u;
+        while (time_now < t) begin
+            stop = t;
+            if (time_now < ramp_start && ramp_start < stop) stop = ramp_start;
+            if (time_now < ramp_end && ramp_end < stop) stop = ramp_end;
+            if (time_now >= ramp_start && time_now < ramp_end
+                && time_now + (ramp_end - ramp_start) / RAMP_CUTS < stop)
+                stop = time_now + (ramp_end - ramp_start) / RAMP_CUTS;
+            if (noise_on && noise_next_time < stop) stop = noise_next_time;
+            if (time_now + STEP_MAX < stop) stop = time_now + STEP_MAX;
+            h = stop - time_now;
+            u = u_held + offset + trim_step[trim_held] + noise_now;
+            integrate(h, u, dac_state(time_now + h / 2.0));
+            time_now = stop;
+            if (noise_on && time_now >= noise_next_time) begin
+                noise_now = gaussian(1) * noise_v / $sqrt(2.0 * NOISE_DT * 1e-9);
+                noise_next_time = noise_next_time + NOISE_DT;
+            end
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+
+    // Lines are 'name value', or a table's 'name count' and then count
+    // lines 'x y'. Blank lines and lines from '#' are skipped.
+    function automatic string next_line(input int file);
+        string line;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0) break;
+            while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == " "))
+                line = line.substr(0, line.len() - 2);
+            while (line.len() > 0 && line[0] == " ") line = line.substr(1, line.len() - 1);
+            if (line.len() > 0 && line[0] != "#") return line;
+        end
+        return "";
+    endfunction
+
+    real table_x[TABLE], table_y[TABLE];
+
+    task automatic read_table(input int file, input string name, input int count);
+        string line;
+        real x, y;
+        if (count < 2 || count > TABLE) $fatal(1, "model: table %s has %0d points", name, count);
+        for (int k = 0; k < count; k++) begin
+            line = next_line(file);
+            if ($sscanf(line, "%f %f", x, y) != 2) $fatal(1, "model: table %s ends at point %0d", name, k);
+            table_x[k] = x;
+            table_y[k] = y;
+            if (k > 0 && table_x[k] <= table_x[k - 1]) $fatal(1, "model: table %s is not ascending at point %0d", name, k);
+        end
+    endtask
+
+    task automatic require(input real value, input string name);
+        if (value == UNSET) $fatal(1, "model: parameter %s is not given", name);
+    endtask
+
+    initial begin
+        string path, line, name;
+        real value, extra;
+        int file, seed, found;
+
+        if (!$value$plusargs("model=%s", path)) $fatal(1, "model: no +model=FILE");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "model: cannot open %s", path);
+        r_in = UNSET;       c1 = UNSET;         c_sum = UNSET;
+        ota_gain = UNSET;   ota_pole_hz = UNSET;
+        i1 = UNSET;         i2 = UNSET;         g_out = UNSET;
+        r_z = UNSET;        c2 = UNSET;         q_trip = UNSET;
+        dac_rise = UNSET;   dac_fall = UNSET;   offset = UNSET;
+        noise_v = UNSET;    jitter_rms = UNSET;
+        gm_points = 0;
+        delay_points = 0;
+        trim_step[0] = UNSET;
+        for (line = next_line(file); line != ""; line = next_line(file)) begin
+            if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "model: %s: cannot read '%s'", path, line);
+            if (name == "r_in") r_in = value;
+            else if (name == "c1") c1 = value;
+            else if (name == "c_sum") c_sum = value;
+            else if (name == "ota_gain") ota_gain = value;
+            else if (name == "ota_pole_hz") ota_pole_hz = value;
+            else if (name == "i1") i1 = value;
+            else if (name == "g_out") g_out = value;
+            else if (name == "r_z") r_z = value;
+            else if (name == "c2") c2 = value;
+            else if (name == "i2") i2 = value;
+            else if (name == "q_trip") q_trip = value;
+            else if (name == "dac_rise") dac_rise = value * 1e9;
+            else if (name == "dac_fall") dac_fall = value * 1e9;
+            else if (name == "offset") offset = value;
+            else if (name == "noise_v") noise_v = value;
+            else if (name == "jitter_rms") jitter_rms = value * 1e9;
+            else if (name == "gm") begin
+                gm_points = int'(value);
+                read_table(file, name, gm_points);
+                for (int k = 0; k < gm_points; k++) begin
+                    gm_table_x[k] = table_x[k];
+                    gm_table_y[k] = table_y[k];
+                end
+            end
+            else if (name == "delay") begin
+                delay_points = int'(value);
+                read_table(file, name, delay_points);
+                for (int k = 0; k < delay_points; k++) begin
+                    delay_x[k] = table_x[k];
+                    delay_y[k] = table_y[k];
+                end
+                side_points = '{0, 0};
+                // the negative side is stored from the trip point outwards
+                for (int k = delay_points - 1; k >= 0; k--)
+                    if (delay_x[k] < 0) begin
+                        side_log[0][side_points[0]] = $ln(-delay_x[k]);
+                        side_delay[0][side_points[0]] = delay_y[k] * 1e9;
+                        side_points[0]++;
+                    end
+                for (int k = 0; k < delay_points; k++)
+                    if (delay_x[k] > 0) begin
+                        side_log[1][side_points[1]] = $ln(delay_x[k]);
+                        side_delay[1][side_points[1]] = delay_y[k] * 1e9;
+                        side_points[1]++;
+                    end
+                if (side_points[0] < 2 || side_points[1] < 2)
+                    $fatal(1, "model: the delay table needs two points on each side of the trip point");
+            end
+            else if (name == "trim") begin
+                if (int'(value) != 64) $fatal(1, "model: the trim table has %0d codes", int'(value));
+                read_table(file, name, 64);
+                for (int k = 0; k < 64; k++) trim_step[k] = table_y[k];
+            end
+            else $fatal(1, "model: unknown parameter %s", name);
+        end
+        $fclose(file);
+        require(r_in, "r_in");          require(c1, "c1");
+        require(c_sum, "c_sum");        require(ota_gain, "ota_gain");
+        require(ota_pole_hz, "ota_pole_hz");
+        require(i1, "i1");              require(i2, "i2");
+        require(g_out, "g_out");        require(r_z, "r_z");
+        require(c2, "c2");              require(q_trip, "q_trip");
+        require(dac_rise, "dac_rise");  require(dac_fall, "dac_fall");
+        require(offset, "offset");      require(noise_v, "noise_v");
+        require(jitter_rms, "jitter_rms");
+        require(trim_step[0], "trim");
+        if (gm_points == 0) $fatal(1, "model: no gm table");
+        if (delay_points == 0) $fatal(1, "model: no delay table");
+
+        if ($value$plusargs("offset=%f", extra)) offset = offset + extra;
+        seed = 1;
+        found = $value$plusargs("seed=%d", seed);
+        seed_jitter = 2 * seed + 1;
+        seed_noise  = 2 * seed + 2;
+        noise_on  = !$test$plusargs("no_noise") && noise_v > 0;
+        jitter_on = !$test$plusargs("no_jitter") && jitter_rms > 0;
+
+        vs = 0; x1 = 0; vc = 0;
+        time_now = 0;
+        u_held = vin;
+        trim_held = trim;
+        noise_now = 0;
+        noise_next_time = 0;
+        s_from = -1; s_to = -1;
+        ramp_start = -1; ramp_end = -1;
+        update_x2(-1);
+        dout = 0;
+        decision = 0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Inputs
+    // ------------------------------------------------------------------------
+
+    // The input and code seen since the last event hold until this one.
+    always @(vin) begin
+        advance($realtime);
+        u_held = vin;
+    end
+
+    always @(trim) begin
+        advance($realtime);
+        trim_held = (^trim === 1'bx) ? 32 : trim;
+    end
+
+    // ------------------------------------------------------------------------
+    // Quantizer: master on the rising edge, slave on the falling edge
+    // ------------------------------------------------------------------------
+
+    always @(posedge clk) begin
+        real jitter;
+        rise_time = $realtime;
+        jitter = jitter_on ? gaussian(0) * jitter_rms : 0.0;
+        #(LATENCY + jitter);
+        advance($realtime);
+        update_x2(dac_state($realtime));
+        decision = (x2 - q_trip) > 0;
+        decision_delay = quantizer_delay(x2 - q_trip);
+    end
+
+    // The DAC follows the jittered falling edge by the slave's own delay,
+    // which the delay curve holds on top of the bench's half period.
+    always @(negedge clk) begin
+        real jitter, half_period, ramp, wait_time;
+        bit  next;
+        next = decision;
+        half_period = $realtime - rise_time;
+        jitter = jitter_on ? gaussian(0) * jitter_rms : 0.0;
+        ramp = next ? dac_rise : dac_fall;
+        wait_time = LATENCY + jitter + decision_delay - half_period - ramp / 2.0;
+        #((wait_time > 0) ? wait_time : 0.0);
+        advance($realtime);
+        if ((next ? 1.0 : -1.0) != s_to) begin
+            s_from = s_to;
+            s_to = next ? 1.0 : -1.0;
+            ramp_start = $realtime;
+            ramp_end   = $realtime + ramp;
+        end
+        dout = next;
+    end
+
+endmodule
