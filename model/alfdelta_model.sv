@@ -27,7 +27,7 @@ module alfdelta_model (
     real side_log[2][TABLE], side_delay[2][TABLE];    // ln|v| and delay, below and above the trip point
     int  side_points[2];
     real trim_step[64];
-    real noise_v, jitter_rms, offset;
+    real noise_v, gain_noise, jitter_rms, offset;
     int  gm_points, delay_points;
 
     // Clock edges lag clk by a fixed latency, so that an edge with negative
@@ -48,7 +48,7 @@ module alfdelta_model (
     real time_now;              // ns, state is valid here
     real u_held;                // input over the interval being integrated
     int  trim_held;
-    real noise_now, noise_next_time;
+    real noise_now, gain_now, noise_next_time;
     real s_from, s_to, ramp_start, ramp_end;   // DAC state, -1 or +1, and its edge
     real rise_time;             // last rising clk edge, for the half period
     bit  decision;
@@ -119,6 +119,9 @@ module alfdelta_model (
     //   (C1 + Cs) dvs/dt = (u - vs)/R_in + 2 s I1 - C1 dx1/dt
     //   dx1/dt           = wp (A vs - x1)
     //   per side of x2:  i = gm(x1) + s I2 - g_out x2/2,  x2/2 = vc + R_z i,  C2 dvc/dt = i
+    // The input carries additive noise and a gain noise. The second stands
+    // for the DAC1 current's own noise, which sets full scale, so in band it
+    // reaches the input multiplied by the input.
 
     task automatic integrate(input real h, input real u, input real s);
         real wp, m11, m12, m21, m22, b1, half_trace, det, root, l1, l2;
@@ -179,11 +182,12 @@ module alfdelta_model (
             if (noise_on && noise_next_time < stop) stop = noise_next_time;
             if (time_now + STEP_MAX < stop) stop = time_now + STEP_MAX;
             h = stop - time_now;
-            u = u_held + offset + trim_step[trim_held] + noise_now;
+            u = u_held * (1.0 + gain_now) + offset + trim_step[trim_held] + noise_now;
             integrate(h, u, dac_state(time_now + h / 2.0));
             time_now = stop;
             if (noise_on && time_now >= noise_next_time) begin
                 noise_now = gaussian(1) * noise_v / $sqrt(2.0 * NOISE_DT * 1e-9);
+                gain_now  = gaussian(1) * gain_noise / $sqrt(2.0 * NOISE_DT * 1e-9);
                 noise_next_time = noise_next_time + NOISE_DT;
             end
         end
@@ -240,7 +244,7 @@ module alfdelta_model (
         i1 = UNSET;         i2 = UNSET;         g_out = UNSET;
         r_z = UNSET;        c2 = UNSET;         q_trip = UNSET;
         dac_rise = UNSET;   dac_fall = UNSET;   offset = UNSET;
-        noise_v = UNSET;    jitter_rms = UNSET;
+        noise_v = UNSET;    gain_noise = UNSET; jitter_rms = UNSET;
         gm_points = 0;
         delay_points = 0;
         trim_step[0] = UNSET;
@@ -261,6 +265,7 @@ module alfdelta_model (
             else if (name == "dac_fall") dac_fall = value * 1e9;
             else if (name == "offset") offset = value;
             else if (name == "noise_v") noise_v = value;
+            else if (name == "gain_noise") gain_noise = value;
             else if (name == "jitter_rms") jitter_rms = value * 1e9;
             else if (name == "gm") begin
                 gm_points = int'(value);
@@ -310,6 +315,7 @@ module alfdelta_model (
         require(c2, "c2");              require(q_trip, "q_trip");
         require(dac_rise, "dac_rise");  require(dac_fall, "dac_fall");
         require(offset, "offset");      require(noise_v, "noise_v");
+        require(gain_noise, "gain_noise");
         require(jitter_rms, "jitter_rms");
         require(trim_step[0], "trim");
         if (gm_points == 0) $fatal(1, "model: no gm table");
@@ -320,7 +326,7 @@ module alfdelta_model (
         found = $value$plusargs("seed=%d", seed);
         seed_jitter = 2 * seed + 1;
         seed_noise  = 2 * seed + 2;
-        noise_on  = !$test$plusargs("no_noise") && noise_v > 0;
+        noise_on  = !$test$plusargs("no_noise") && (noise_v > 0 || gain_noise > 0);
         jitter_on = !$test$plusargs("no_jitter") && jitter_rms > 0;
 
         vs = 0; x1 = 0; vc = 0;
@@ -328,6 +334,7 @@ module alfdelta_model (
         u_held = vin;
         trim_held = trim;
         noise_now = 0;
+        gain_now = 0;
         noise_next_time = 0;
         s_from = -1; s_to = -1;
         ramp_start = -1; ramp_end = -1;

@@ -38,6 +38,19 @@ def test_coherent_tone_alone():
     assert ratio > 150
 
 
+def test_named_tone_below_the_noise():
+    noise = 1e-3 * numpy.random.default_rng(3).standard_normal(COUNT)
+    ratio, level, bin_number = sndr(tone(100, amplitude=1e-4) + noise, tone=100)
+    expected = 10 * math.log10((1e-4) ** 2 / 2 / in_band_noise(1e-3))
+    assert bin_number == 100
+    assert ratio == pytest.approx(expected, abs=1.0)
+
+
+def test_named_tone_outside_the_band_fails():
+    with pytest.raises(BadRecord):
+        sndr(tone(100), tone=COUNT // 2)
+
+
 def test_tone_with_known_noise():
     sigma = 0.01
     expected = 10 * math.log10(0.125 / in_band_noise(sigma))

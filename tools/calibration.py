@@ -45,18 +45,24 @@ def by_code(sweep, values):
     return values
 
 
-def figures(high, low):
-    """Offset and trim figures in mV from the balancing inputs in V.
+def offset_and_trim(high, low):
+    """Offset and trim shifts in V from the balancing inputs in V.
 
     high holds the balancing input of every code with DAC1 at +1, low the one
     of the middle code at -1. The offset is the input the modulator behaves as
-    if it had at zero input, so it is minus their mean.
+    if it had at zero input, so it is minus their mean. The trim shift of a
+    code is the input it adds against the middle code.
     """
     span = high[MIDDLE] - low
     if not SPAN_V[0] < span < SPAN_V[1]:
         raise Failed(f"DAC1 moves the balance by {span * 1e3:.4g} mV, not about 800 mV, so it did not switch")
-    offset = -(high[MIDDLE] + low) / 2 * 1e3
-    trim = -(high - high[MIDDLE]) * 1e3
+    return -(high[MIDDLE] + low) / 2, -(high - high[MIDDLE])
+
+
+def figures(high, low):
+    """Offset and trim figures in mV."""
+    offset, trim = offset_and_trim(high, low)
+    offset, trim = offset * 1e3, trim * 1e3
     steps = numpy.diff(trim)
     half_range = (trim[-1] - trim[0]) / 2
     if not half_range > 0:
@@ -89,14 +95,19 @@ def simulate(folder, header, netlist):
         raise Failed(f"ngspice: {reason}; see {folder / 'calibration.log'}")
 
 
-def measure(folder):
+def balances(folder):
+    """Balancing inputs of every code at DAC1 +1, and of the middle code at -1."""
     sweep, values = read_pairs(folder / "codes.txt", 2)
     _, single = read_pairs(folder / "low.txt", 2)
     codes = by_code(sweep, values)
     residue = max(numpy.abs(codes[:, 1]).max(), abs(single[0, 1]))
     if residue > RESIDUE_V:
         raise Failed(f"x1 differential is {residue * 1e3:.3g} mV at a balance, so the servo lost the OTA")
-    return figures(codes[:, 0], single[0, 0])
+    return codes[:, 0], single[0, 0]
+
+
+def measure(folder):
+    return figures(*balances(folder))
 
 
 def main():

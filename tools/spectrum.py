@@ -29,14 +29,18 @@ def periodogram(signal):
     return power
 
 
-def sndr(signal, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, span=TONE_SPAN):
-    """(SNDR in dB, signal power in dBFS, tone bin) of the largest tone in the band."""
+def sndr(signal, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, span=TONE_SPAN, tone=None):
+    """(SNDR in dB, signal power in dBFS, tone bin) of the largest tone in the band, or of the
+    tone at the given bin, as a tone at a low level must be named."""
     power = periodogram(signal)
     edge = int(len(signal) * band_hz / clock_hz)
     if edge < DC_BINS + 2 * span + 2:
         raise BadRecord(f"{len(signal)} samples leave only {edge} bins in the band")
     band = power[:edge + 1]
-    tone = DC_BINS + int(numpy.argmax(band[DC_BINS:]))
+    if tone is None:
+        tone = DC_BINS + int(numpy.argmax(band[DC_BINS:]))
+    elif not DC_BINS <= tone <= edge:
+        raise BadRecord(f"bin {tone} is outside the band")
     if tone - span < DC_BINS:
         raise BadRecord(f"the tone at bin {tone} is inside the DC term")
     keep = numpy.ones(edge + 1, dtype=bool)
