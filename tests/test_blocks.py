@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------------
+# test_blocks.py  Fits and readers of the model parameter runs
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from blocks import (PERIOD, Failed, branch, capacitance, complex_columns, device, gm_table,  # noqa: E402
+                    leak, noise, ota_fit, peak, probe, read_printed, slope_at_zero, states)
+
+FREQUENCY = numpy.logspace(1, 9, 81)
+
+
+def single_pole(gain, pole, second=None):
+    ratio = gain / (1 + 1j * FREQUENCY / pole)
+    if second:
+        ratio /= 1 + 1j * FREQUENCY / second
+    return ratio
+
+
+# ----------------------------------------------------------------------------
+# OTA fit
+# ----------------------------------------------------------------------------
+
+def test_single_pole():
+    gain, pole, error = ota_fit(FREQUENCY, single_pole(1250, 90e3))
+    assert gain == pytest.approx(1250)
+    assert pole == pytest.approx(90e3, rel=1e-6)
+    assert error == pytest.approx(0, abs=0.01)
+
+
+def test_second_pole_shows_as_phase_error():
+    upper = 1 / (2 * math.pi * PERIOD)
+    _, pole, error = ota_fit(FREQUENCY, single_pole(1250, 90e3, second=100e6))
+    assert pole == pytest.approx(90e3, rel=0.01)
+    assert error == pytest.approx(-math.degrees(math.atan(upper / 100e6)), abs=0.5)
+
+
+def test_inverted_ota_fails():
+    with pytest.raises(Failed, match="positive"):
+        ota_fit(FREQUENCY, -single_pole(1250, 90e3))
+
+
+def test_flat_response_fails():
+    with pytest.raises(Failed, match="3 dB"):
+        ota_fit(FREQUENCY, numpy.full(len(FREQUENCY), 1250 + 0j))
+
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+
+def test_capacitance_keeps_its_sign():
+    voltage = numpy.full(len(FREQUENCY), 0.3 - 0.1j)
+    current = 2j * math.pi * FREQUENCY * 4e-12 * voltage
+    assert capacitance(FREQUENCY, current, voltage, 1e6) == pytest.approx(4e-12)
+    assert capacitance(FREQUENCY, -current, voltage, 1e6) == pytest.approx(-4e-12)
+
+
+def test_resistor_and_capacitor_of_the_branch():
+    node = 1 / (1 / 12.9e3 + 2j * math.pi * FREQUENCY * 1e-12)
+    resistance, capacitor = branch(FREQUENCY, node, 1e6)
+    assert resistance == pytest.approx(12.9e3)
+    assert capacitor == pytest.approx(1e-12)
+
+
+def test_frequency_outside_the_sweep_fails():
+    with pytest.raises(Failed, match="outside"):
+        capacitance(FREQUENCY, FREQUENCY * 1j, numpy.ones(len(FREQUENCY)), 5e9)
+
+
+# ----------------------------------------------------------------------------
+# DC states, gm and leak
+# ----------------------------------------------------------------------------
+
+def test_states():
+    # DAC1 draws 2I from sump at +1 and nothing at -1, its CM source adds I
+    high = [0.2, 10e-6, -10e-6, -2.8e-6]
+    low = [-0.2, -10e-6, 10e-6, 2.8e-6]
+    found = states(high, low)
+    assert found["r_in"] == pytest.approx(20e3)
+    assert found["i1"] == pytest.approx(-10e-6)
+    assert found["i2"] == pytest.approx(-2.8e-6)
+
+
+def test_gm_table_and_slope():
+    x1 = numpy.linspace(-0.2, 0.2, 41)
+    current = 5e-6 * numpy.tanh(x1 / 0.2)
+    table = gm_table(x1, current + 1e-6, -current + 1e-6)
+    assert table[:, 1] == pytest.approx(current)
+    assert slope_at_zero(table) == pytest.approx(25e-6, rel=0.01)
+
+
+def test_falling_gm_fails():
+    x1 = numpy.linspace(-0.2, 0.2, 41)
+    with pytest.raises(Failed, match="rise"):
+        gm_table(x1, -25e-6 * x1, 25e-6 * x1)
+
+
+def test_short_gm_sweep_fails():
+    x1 = numpy.linspace(-0.1, 0.1, 41)
+    with pytest.raises(Failed, match="spans"):
+        gm_table(x1, 25e-6 * x1, -25e-6 * x1)
+
+
+def test_leak():
+    x2 = numpy.array([-0.05, 0.0, 0.05])
+    assert leak(x2, -0.4e-6 * x2 / 2 - 2.8e-6, 0.4e-6 * x2 / 2 + 2.8e-6) == pytest.approx(0.4e-6)
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+NOISE = """inoise_total = 5.0000000000e-05
+inoise_total_n.xdut.xbias.xrf1.nr1 = 4.0000000000e-05
+inoise_total_n.xdut.xbias.xrf1.nr1_body thermal noise = 4.0000000000e-05
+inoise_total_n.xdut.xint1.xcore.xamp.xm1.nsg13_lv_nmos = 3.0000000000e-05
+inoise_total_n.xdut.xint1.xcore.xamp.xm1.nsg13_lv_nmos_flicker = 2.0000000000e-05
+inoise_total_rref = 0.0000000000e+00
+inoise_total_rref_thermal = 0.0000000000e+00
+onoise_total = 1.0000000000e-02
+"""
+
+
+def test_noise_shares(tmp_path):
+    (tmp_path / "noise.txt").write_text(NOISE)
+    total, shares = noise(read_printed(tmp_path / "noise.txt"))
+    assert total == pytest.approx(5e-5)
+    assert shares == pytest.approx({"n.xdut.xbias.xrf1.nr1": 0.64,
+                                    "n.xdut.xint1.xcore.xamp.xm1.nsg13_lv_nmos": 0.36,
+                                    "rref": 0.0})
+    assert device("n.xdut.xbias.xrf1.nr1") == "xbias.xrf1"
+    assert device("rref") == "rref"
+
+
+def test_missing_contribution_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text(NOISE.replace("3.0000000000e-05\n", "1.0000000000e-05\n", 1))
+    with pytest.raises(Failed, match="add up"):
+        noise(read_printed(tmp_path / "noise.txt"))
+
+
+def test_garbled_print_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text(NOISE + "inoise_total_x = nan(\n")
+    with pytest.raises(Failed, match="unparsed"):
+        read_printed(tmp_path / "noise.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(Failed, match="inoise_total"):
+        noise(read_printed(tmp_path / "empty.txt"))
+    with pytest.raises(Failed, match="not written"):
+        read_printed(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------------
+
+def test_complex_columns(tmp_path):
+    values = numpy.column_stack([FREQUENCY, numpy.full(81, 2.0), FREQUENCY, numpy.full(81, -3.0)])
+    numpy.savetxt(tmp_path / "ac.txt", values)
+    frequency, columns = complex_columns(tmp_path / "ac.txt", 1)
+    assert columns[:, 0] == pytest.approx(numpy.full(81, 2 - 3j))
+
+
+def test_missing_or_garbled_wrdata_fails(tmp_path):
+    with pytest.raises(Failed, match="not written"):
+        complex_columns(tmp_path / "ac.txt", 1)
+    numpy.savetxt(tmp_path / "short.txt", numpy.column_stack([FREQUENCY, FREQUENCY]))
+    with pytest.raises(Failed, match="columns"):
+        complex_columns(tmp_path / "short.txt", 1)
+    (tmp_path / "text.txt").write_text("1e3 1 1e3 oops\n")
+    with pytest.raises(ValueError):
+        complex_columns(tmp_path / "text.txt", 1)
+
+
+# ----------------------------------------------------------------------------
+# Step and probes
+# ----------------------------------------------------------------------------
+
+def test_peak_keeps_its_sign():
+    time = numpy.linspace(0, 18e-9, 1801)
+    after = numpy.clip(time - 2e-9, 0, None)
+    signal = 0.6 + 0.05 * (after / 1e-9) * numpy.exp(1 - after / 1e-9)
+    assert peak(time, signal, 2e-9, 18e-9) == pytest.approx(0.05, rel=1e-3)
+    assert peak(time, 1.2 - signal, 2e-9, 18e-9) == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_stopped_transient_fails():
+    time = numpy.linspace(0, 9e-9, 901)
+    with pytest.raises(Failed, match="stopped"):
+        peak(time, numpy.zeros(901), 2e-9, 18e-9)
+
+
+def test_probe():
+    text = "Xbias vdd vss vref\n+ d1tail sump sumn bias\nXint1 vdd vss inp inn sump sumn integrator1\n"
+    found = probe(text, "Xbias", 4, "sump", "m1p").splitlines()
+    assert found[0] == "Xbias vdd vss vref d1tail sump_m1p sumn bias"
+    assert found[1] == "Vm1p sump_m1p sump 0"
+    assert found[2].startswith("Xint1")
+    with pytest.raises(Failed, match="not on"):
+        probe(text, "Xbias", 5, "sump", "m1p")
+    with pytest.raises(Failed, match="no instance"):
+        probe(text, "Xgmc", 4, "x2p", "gp")
