@@ -287,11 +287,17 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     Scalars are in SI units. gm_table holds x1 differential (V) against the
     per-side gm-C current (A). noise_contributors holds the two largest
     devices of noise_v and their shares of its power.
+
+    noise_v is taken with DAC1 held at +1, where the noise of its tail current
+    enters in full. In conversion that noise is multiplied by the DAC's mean,
+    so it scales with the input. dac1_noise_rel is the tail current's own
+    noise relative to it, and noise_additive_v the input noise with the tail
+    gate line grounded at AC, which does not scale with the input.
     """
     folder = Path(folder)
     (folder / "probed.spice").write_text(probed())
     log = simulate(folder, "front_end.sp", header, netlist,
-                   ("high.txt", "low.txt", "noise.txt", "tail.txt", "gm.txt", "leak.txt", "ac.txt"))
+                   ("high.txt", "low.txt", "noise.txt", "tail.txt", "quiet.txt", "gm.txt", "leak.txt", "ac.txt"))
     simulate(folder, "step.sp", header, netlist, ("step.txt",))
 
     _, high = read_pairs(folder / "high.txt", 5)
@@ -332,6 +338,11 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     if not tail or not tail > 0:
         raise Failed("tail.txt: no onoise_total")
     found["dac1_noise_rel"] = tail / math.sqrt(band) / abs(2 * found["i1"])
+    additive = read_printed(folder / "quiet.txt").get("inoise_total", 0) / math.sqrt(band)
+    if not 0.8 * thermal < additive <= found["noise_v"]:
+        raise Failed(f"the input noise with the tail gate grounded is {additive:.4g} V/sqrt(Hz), "
+                     f"outside R_in's {thermal:.4g} and noise_v")
+    found["noise_additive_v"] = additive
 
     time, step = read_pairs(folder / "step.txt", 1)
     found["x1_peak_step"] = peak(time, step[:, 0], STEP_AT, STEP_END)

@@ -69,6 +69,11 @@ Iinj   0     xdut.xgmc.capp dc 0 ac 1
 * noiseless copy of the DAC1 switch current into sump
 Btail  tail  0     V = i(v.xdut.vd1p)
 
+* The DAC1 tail gate line, which carries the reference noise, is grounded
+* at AC by this capacitor for the last noise run only. 1 aF is nothing
+* beside the line's own filter capacitor.
+Cngf   xdut.xbias.ngf 0 1e-18
+
 .control
 set num_threads=1
 
@@ -100,6 +105,12 @@ destroy all
 noise v(tail) vu dec 10 1k 500k
 print onoise_total > tail.txt
 destroy all
+
+alter cngf 1
+noise v(xdut.x1p, xdut.x1n) vu dec 10 1k 500k
+print inoise_total > quiet.txt
+destroy all
+alter cngf 1e-18
 
 * ----------------------------------------------------------------------------
 * gm-C current against x1, and leak at x2
