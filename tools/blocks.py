@@ -300,6 +300,7 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
                    ("high.txt", "low.txt", "noise.txt", "tail.txt", "quiet.txt", "gm.txt", "leak.txt", "ac.txt"))
     simulate(folder, "step.sp", header, netlist, ("step.txt",))
 
+    # DAC states
     _, high = read_pairs(folder / "high.txt", 5)
     _, low = read_pairs(folder / "low.txt", 5)
     residue = max(abs(high[0, 4]), abs(low[0, 4]))
@@ -307,6 +308,7 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
         raise Failed(f"x1 differential is {residue * 1e3:.3g} mV at a DAC state, so the servo lost the OTA")
     found = states(high[0], low[0])
 
+    # gm-C stage and leak
     target, gm = read_pairs(folder / "gm.txt", 4)
     if numpy.abs(gm[:, 0] - target).max() > 1e-3 or numpy.abs(gm[:, 3]).max() > 10e-3:
         raise Failed("the servo did not hold x1 at its targets and common mode")
@@ -316,6 +318,7 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     x2, held = read_pairs(folder / "leak.txt", 2)
     found["g_out"] = leak(x2, held[:, 0], held[:, 1])
 
+    # small signal
     frequency, ac = complex_columns(folder / "ac.txt", 6)
     x1, summing, c1_current, c1_voltage, rest, joint = ac.T
     upper = 1 / (2 * math.pi * PERIOD)
@@ -324,16 +327,18 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     found["c_sum"] = capacitance(frequency, rest, summing, upper)
     found["r_z"], found["c2"] = branch(frequency, joint, 1e6)
 
+    # noise, power average over the band
     band = BAND_HZ[1] - BAND_HZ[0]
     total, shares = noise(read_printed(folder / "noise.txt"))
     found["noise_v"] = total / math.sqrt(band)
     ranked = sorted(shares.items(), key=lambda item: -item[1])
     found["noise_contributors"] = [(device(name), share) for name, share in ranked[:2]]
+    # R_in must show its thermal noise, or .noise missed the poly resistors
     resistors = sum(share for name, share in shares.items() if device(name) in ("xint1.xcore.xr1", "xint1.xcore.xr2"))
     thermal = math.sqrt(8 * BOLTZMANN * temperature(log) * found["r_in"])
     ratio = math.sqrt(resistors) * found["noise_v"] / thermal
     if not 0.8 < ratio < 1.25:
-        raise Failed(f"R_in gives {ratio:.3g} times its thermal noise, so .noise did not see the poly resistors")
+        raise Failed(f"R_in gives {ratio:.3g} times its thermal noise")
     tail = read_printed(folder / "tail.txt").get("onoise_total")
     if not tail or not tail > 0:
         raise Failed("tail.txt: no onoise_total")
@@ -344,6 +349,7 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
                      f"outside R_in's {thermal:.4g} and noise_v")
     found["noise_additive_v"] = additive
 
+    # summing nodes after the step
     time, step = read_pairs(folder / "step.txt", 1)
     found["x1_peak_step"] = peak(time, step[:, 0], STEP_AT, STEP_END)
 
