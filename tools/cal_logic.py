@@ -17,8 +17,8 @@ MODEL      = ROOT / "model" / "alfdelta_model.sv"
 PARAMETERS = ROOT / "tests" / "cases" / "model_nominal.txt"
 RESET_TEST = "unknown"
 
-# Each offset in mV is added to the parameter file's own. The end cases lie
-# a few steps beyond the trim range.
+# Each offset in mV is added to the parameter file's own. With the nominal
+# table, the end cases leave 1.3 mV, about three steps, past the end codes.
 CASES = (
     ("plain",    0.0),
     ("plain",    1.3),
