@@ -100,7 +100,7 @@ def write_parameters(path, values):
         lines.append(f"{name:<12} {value:.9g}")
     for name in TABLES:
         rows = values.get(name)
-        if not rows or len(rows) < 2:
+        if rows is None or len(rows) < 2:
             raise Failed(f"no table {name}")
         lines.append(f"{name} {len(rows)}")
         lines += [f"{x:.9g} {y:.9g}" for x, y in rows]
