@@ -10,7 +10,7 @@ DRAWN     := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 PYTHON    ?= python3
 
-.PHONY: all deps netlist layout plots test signoff check demo clean
+.PHONY: all deps netlist layout flow plots test signoff check demo clean
 
 all: netlist layout
 
@@ -42,9 +42,26 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { echo "$@: no GDS, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+# ----------------------------------------------------------------------------
+# Calibration logic through ORFS
+# ----------------------------------------------------------------------------
+
+flow: build/flow/cal.gds
+
+# The same script as the cal_flow bench, which prints the slack and router
+# figures
+build/flow/cal.gds: rtl/cal.sv $(wildcard flow/*)
+	flow/cal_flow.sh build/flow
+	cp build/flow/results/ihp-sg13g2/cal/base/6_final.gds $@
+
+# ----------------------------------------------------------------------------
+# Layout plots
+# ----------------------------------------------------------------------------
+
 # The plots in doc/, committed
-plots: layout
+plots: layout flow
 	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py $(DRAWN:%=build/layout/%.gds) --to doc
+	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py build/flow/cal.gds --to doc --height 600
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -12,8 +12,8 @@ import klayout.lay as lay
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Implants, markers and fill blocks hide the wiring, so only these are shown
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (128, 0),
-         (8, 25), (10, 25), (30, 25), (50, 25)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+         (31, 0), (128, 0), (8, 25), (10, 25), (30, 25), (50, 25)}
 
 
 def plot(gds, target, height):

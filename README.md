@@ -94,6 +94,7 @@ The project needs these tools, which it does not install itself:
 | Magic 8.3 | draws the quantizer and DAC switch from `layout/` with the PDK's magicrc, and extracts them for `signoff` |
 | KLayout with its Python module | the PDK's DRC deck inside `signoff`, and the layout plots of `make plots` |
 | netgen | LVS inside `signoff` |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | the calibration logic from RTL to a routed layout, and its timing (`make flow`) |
 
 `signoff` judges every row of the specification against the benches of
 `signoff/alfdelta.toml`. Only a last line of `SIGNOFF PASS` is signed off. A
@@ -110,8 +111,9 @@ under `build/`.
 | `xschem/` | leaf cells: `ota`, `gmc`, `quantizer`, `dac_switch`, `bias`, `trim_dac` |
 | `layout/` | Magic scripts that draw `quantizer` and `dac_switch` (`make layout`) |
 | `spice/` | `integrator1` and the top level `alfdelta` |
+| `flow/` | ORFS settings and timing constraints of the calibration logic, and `cal_flow.sh`, which runs the flow and times the routed block at the slow and fast corners |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
-| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `netlist_compare.py` (same circuit in two netlists of a cell), `plot_layout.py` (layout plots) |
+| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `netlist_compare.py` (same circuit in two netlists of a cell), `cal_flow.py` (slack and router figures of the calibration flow), `plot_layout.py` (layout plots) |
 | `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the modulator and the two drawn cells, the locked limits and the pending list; `crossed/` holds the crossed corners, run outside CI |
 | `doc/` | design description, design review, design failures, crossed corners, layout plots |
