@@ -39,6 +39,10 @@ while side < 2
     tran 10p 130n 0 20p
     let vhalf = v(vdd)[0]/2
 
+    * The differential current is what the integrator sees. Each side alone
+    * switches on faster than off, which is no asymmetry of the pair.
+    let idac = i(vam1p) - i(vam1n)
+
     * Clock pin to DAC1 current midpoint, and the current's 10% to 90% time
     foreach index 2 4 6
       let edge   = tfirst + $index*per
@@ -50,14 +54,14 @@ while side < 2
       let t10    = 0
       let t90    = 0
       meas tran tclock when v(clk)=$&vhalf rise=1 td=$&opened > /dev/null
-      meas tran ibefore find i(vam1p) at=$&before > /dev/null
-      meas tran iafter find i(vam1p) at=$&after > /dev/null
+      meas tran ibefore find idac at=$&before > /dev/null
+      meas tran iafter find idac at=$&after > /dev/null
       let imid = (ibefore + iafter)/2
       let i10  = ibefore + 0.1*(iafter - ibefore)
       let i90  = ibefore + 0.9*(iafter - ibefore)
-      meas tran tdac when i(vam1p)=$&imid cross=1 td=$&before > /dev/null
-      meas tran t10 when i(vam1p)=$&i10 cross=1 td=$&before > /dev/null
-      meas tran t90 when i(vam1p)=$&i90 cross=1 td=$&before > /dev/null
+      meas tran tdac when idac=$&imid cross=1 td=$&before > /dev/null
+      meas tran t10 when idac=$&i10 cross=1 td=$&before > /dev/null
+      meas tran t90 when idac=$&i90 cross=1 td=$&before > /dev/null
       let slot   = first + ($index - 2)/2
       let input  = sign*magnitudes[$&slot]
       let delay  = tdac - tclock

@@ -69,6 +69,7 @@ def deck(header, netlist, magnitudes, search=True):
         f".include {header}",
         f".include {netlist}",
         circuit,
+        ".save i(vam1n)",
         ".control",
         "set num_threads=1",
         preamble,
