@@ -61,23 +61,20 @@ module model_tb;
         end
 
         repeat (settle) @(posedge clk);
-        for (int n = 0; n < record; n++) begin
-            @(posedge clk);
-            $fdisplay(bits_file, "%0d", dout);
+        fork
+            for (int n = 0; n < record; n++) begin
+                @(posedge clk);
+                $fdisplay(bits_file, "%0d", dout);
+            end
             if (states_file != 0)
-                for (int k = 0; k < state_cuts; k++) fork
-                    begin
-                        #(k * PERIOD / state_cuts);
-                        dut.advance($realtime);
-                        $fdisplay(states_file, "%.6e %.6e", dut.x1, dut.x2);
-                    end
-                join_none
-        end
+                repeat (record * state_cuts) begin
+                    dut.advance($realtime);
+                    $fdisplay(states_file, "%.6e %.6e", dut.x1, dut.x2);
+                    #(PERIOD / state_cuts);
+                end
+        join
         $fclose(bits_file);
-        if (states_file != 0) begin
-            #(PERIOD);
-            $fclose(states_file);
-        end
+        if (states_file != 0) $fclose(states_file);
         $finish;
     end
 

@@ -21,7 +21,7 @@ module alfdelta_model (
 
     real r_in, c1, c_sum, ota_gain, ota_pole_hz, i1;
     real gm_table_x[TABLE], gm_table_y[TABLE];
-    real g_out, r_z, c2, i2;
+    real g_out, r_z, c2, c_x2, i2;
     real q_trip, dac_rise, dac_fall;
     real delay_x[TABLE], delay_y[TABLE];
     real side_log[2][TABLE], side_delay[2][TABLE];    // ln|v| and delay, below and above the trip point
@@ -118,53 +118,53 @@ module alfdelta_model (
     // ------------------------------------------------------------------------
     //   (C1 + Cs) dvs/dt = (u - vs)/R_in + 2 s I1 - C1 dx1/dt
     //   dx1/dt           = wp (A vs - x1)
-    //   per side of x2:  i = gm(x1) + s I2 - g_out x2/2,  x2/2 = vc + R_z i,  C2 dvc/dt = i
+    //   per side of x2 (y = x2/2), with vc on C2 behind R_z:
+    //   Cx dy/dt  = gm(x1) + s I2 - g_out y - (y - vc)/R_z
+    //   C2 dvc/dt = (y - vc)/R_z
     // The input carries additive noise and a gain noise. The second stands
     // for the DAC1 current's own noise, which sets full scale, so in band it
     // reaches the input multiplied by the input.
 
-    task automatic integrate(input real h, input real u, input real s);
-        real wp, m11, m12, m21, m22, b1, half_trace, det, root, l1, l2;
-        real e1, e2, f1, f2, vs0, x10, x1_start;
-        real a, j2, y0;
-
-        // integrator 1, exactly, through the two eigenvalues
-        wp  = 2.0 * PI * ota_pole_hz * 1e-9;                      // per ns
-        m11 = -(1.0 / r_in + c1 * ota_gain * wp * 1e9) / (c1 + c_sum) * 1e-9;
-        m12 = c1 * wp / (c1 + c_sum);
-        m21 = wp * ota_gain;
-        m22 = -wp;
-        b1  = (u / r_in + 2.0 * s * i1) / (c1 + c_sum) * 1e-9;
+    // x' = M x + b over h (ns), exactly, by Sylvester's formula with the two
+    // real roots of M. The slow root is taken from the determinant to avoid
+    // the cancellation of a root near zero.
+    task automatic linear2(input real m11, input real m12, input real m21, input real m22,
+                           input real b1, input real b2, input real h, inout real p, inout real q);
+        real half_trace, det, root, l1, l2, e1, e2, f1, f2, p0, q0;
         half_trace = (m11 + m22) / 2.0;
         det  = m11 * m22 - m12 * m21;
         root = $sqrt(half_trace * half_trace - det);
         l2 = half_trace - root;
-        l1 = det / l2;              // the slow root, free of cancellation
+        l1 = det / l2;
         e1 = $exp(l1 * h);
         e2 = $exp(l2 * h);
         f1 = growth(l1, h);
         f2 = growth(l2, h);
-        vs0 = vs;
-        x10 = x1;
-        x1_start = x1;
+        p0 = p;
+        q0 = q;
+        p = ((e1 * (m11 - l2) - e2 * (m11 - l1)) * p0 + (e1 - e2) * m12 * q0
+             + (f1 * (m11 - l2) - f2 * (m11 - l1)) * b1 + (f1 - f2) * m12 * b2) / (l1 - l2);
+        q = ((e1 - e2) * m21 * p0 + (e1 * (m22 - l2) - e2 * (m22 - l1)) * q0
+             + (f1 - f2) * m21 * b1 + (f1 * (m22 - l2) - f2 * (m22 - l1)) * b2) / (l1 - l2);
+    endtask
 
-        // x(h) = E x0 + F b, E and F from M by Sylvester's formula
-        vs = ((e1 * (m11 - l2) - e2 * (m11 - l1)) * vs0 + (e1 - e2) * m12 * x10
-              + (f1 * (m11 - l2) - f2 * (m11 - l1)) * b1) / (l1 - l2);
-        x1 = ((e1 - e2) * m21 * vs0 + (e1 * (m22 - l2) - e2 * (m22 - l1)) * x10
-              + (f1 - f2) * m21 * b1) / (l1 - l2);
+    task automatic integrate(input real h, input real u, input real s);
+        real wp, x1_start, j2, y;
+
+        // integrator 1
+        wp = 2.0 * PI * ota_pole_hz * 1e-9;                       // per ns
+        x1_start = x1;
+        linear2(-(1.0 / r_in + c1 * ota_gain * wp * 1e9) / (c1 + c_sum) * 1e-9, c1 * wp / (c1 + c_sum),
+                wp * ota_gain, -wp,
+                (u / r_in + 2.0 * s * i1) / (c1 + c_sum) * 1e-9, 0.0, h, vs, x1);
 
         // integrator 2, gm held at its mean over the interval
         j2 = (gm_current(x1_start) + gm_current(x1)) / 2.0 + s * i2;
-        a  = g_out / (c2 * (1.0 + r_z * g_out)) * 1e-9;
-        vc = vc * $exp(-a * h) + j2 / (c2 * (1.0 + r_z * g_out)) * 1e-9 * growth(-a, h);
-        update_x2(s);
-    endtask
-
-    task automatic update_x2(input real s);
-        real j;
-        j  = gm_current(x1) + s * i2;
-        x2 = 2.0 * (vc + r_z * j) / (1.0 + r_z * g_out);
+        y  = x2 / 2.0;
+        linear2(-(1.0 / r_z + g_out) / c_x2 * 1e-9, 1.0 / (r_z * c_x2) * 1e-9,
+                1.0 / (r_z * c2) * 1e-9, -1.0 / (r_z * c2) * 1e-9,
+                j2 / c_x2 * 1e-9, 0.0, h, y, vc);
+        x2 = 2.0 * y;
     endtask
 
     // Bring the state from time_now to t. Intervals end at the DAC ramp's
@@ -242,7 +242,8 @@ module alfdelta_model (
         r_in = UNSET;       c1 = UNSET;         c_sum = UNSET;
         ota_gain = UNSET;   ota_pole_hz = UNSET;
         i1 = UNSET;         i2 = UNSET;         g_out = UNSET;
-        r_z = UNSET;        c2 = UNSET;         q_trip = UNSET;
+        r_z = UNSET;        c2 = UNSET;         c_x2 = UNSET;
+        q_trip = UNSET;
         dac_rise = UNSET;   dac_fall = UNSET;   offset = UNSET;
         noise_v = UNSET;    gain_noise = UNSET; jitter_rms = UNSET;
         gm_points = 0;
@@ -259,6 +260,7 @@ module alfdelta_model (
             else if (name == "g_out") g_out = value;
             else if (name == "r_z") r_z = value;
             else if (name == "c2") c2 = value;
+            else if (name == "c_x2") c_x2 = value;
             else if (name == "i2") i2 = value;
             else if (name == "q_trip") q_trip = value;
             else if (name == "dac_rise") dac_rise = value * 1e9;
@@ -312,7 +314,8 @@ module alfdelta_model (
         require(ota_pole_hz, "ota_pole_hz");
         require(i1, "i1");              require(i2, "i2");
         require(g_out, "g_out");        require(r_z, "r_z");
-        require(c2, "c2");              require(q_trip, "q_trip");
+        require(c2, "c2");              require(c_x2, "c_x2");
+        require(q_trip, "q_trip");
         require(dac_rise, "dac_rise");  require(dac_fall, "dac_fall");
         require(offset, "offset");      require(noise_v, "noise_v");
         require(gain_noise, "gain_noise");
@@ -338,7 +341,7 @@ module alfdelta_model (
         noise_next_time = 0;
         s_from = -1; s_to = -1;
         ramp_start = -1; ramp_end = -1;
-        update_x2(-1);
+        x2 = 0;
         dout = 0;
         decision = 0;
     end
@@ -368,7 +371,6 @@ module alfdelta_model (
         jitter = jitter_on ? gaussian(0) * jitter_rms : 0.0;
         #(LATENCY + jitter);
         advance($realtime);
-        update_x2(dac_state($realtime));
         decision = (x2 - q_trip) > 0;
         decision_delay = quantizer_delay(x2 - q_trip);
     end

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from blocks import (PERIOD, Failed, branch, capacitance, complex_columns, device, gm_table,  # noqa: E402
-                    leak, noise, ota_fit, peak, probe, read_printed, slope_at_zero, states)
+                    leak, node_capacitance, noise, ota_fit, peak, probe, read_printed, slope_at_zero, states)
 
 FREQUENCY = numpy.logspace(1, 9, 81)
 
@@ -207,3 +207,27 @@ def test_probe():
         probe(text, "Xbias", 5, "sump", "m1p")
     with pytest.raises(Failed, match="no instance"):
         probe(text, "Xgmc", 4, "x2p", "gp")
+
+
+# ----------------------------------------------------------------------------
+# x2 node
+# ----------------------------------------------------------------------------
+
+def x2_node(capacitance, r_z=12.8e3, c2=1e-12, g_out=0.4e-6):
+    omega = 2 * math.pi * FREQUENCY
+    return 1 / (1j * omega * capacitance + g_out + 1 / (r_z + 1 / (1j * omega * c2)))
+
+
+def test_node_capacitance_known():
+    assert node_capacitance(FREQUENCY, x2_node(0.2e-12), 12.8e3, 1e-12, 0.4e-6, 50e6) == pytest.approx(0.2e-12, rel=1e-3)
+
+
+def test_node_capacitance_scales():
+    small = node_capacitance(FREQUENCY, x2_node(0.1e-12), 12.8e3, 1e-12, 0.4e-6, 50e6)
+    large = node_capacitance(FREQUENCY, x2_node(0.2e-12), 12.8e3, 1e-12, 0.4e-6, 50e6)
+    assert large == pytest.approx(2 * small, rel=1e-3)
+
+
+def test_node_capacitance_outside_sweep_fails():
+    with pytest.raises(Failed):
+        node_capacitance(FREQUENCY, x2_node(0.2e-12), 12.8e3, 1e-12, 0.4e-6, 5e9)

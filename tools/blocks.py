@@ -43,22 +43,27 @@ PROBES = {
     ],
 }
 
-# Windows outside which a run is taken as broken: about a factor of two
-# around the drawn values, with the sign that the circuit fixes.
+# Windows outside which a run is taken as broken: a factor of twenty around
+# the drawn values, with the sign that the circuit fixes. A design slip of
+# a digit stays inside, so it reaches the model's figures.
+# The x2 node and R_z make a pole near 60 MHz, where the node is read.
+X2_NODE_HZ = 50e6
+
 SANITY = {
-    "r_in":         (10e3,    40e3),
-    "c1":           (2e-12,   8e-12),
-    "c_sum":        (20e-15,  1e-12),
-    "ota_gain":     (100,     1e5),
-    "ota_pole_hz":  (1e3,     10e6),
-    "i1":           (-20e-6,  -5e-6),
-    "i2":           (-5.6e-6, -1.4e-6),
-    "gm_slope":     (12.5e-6, 50e-6),
-    "g_out":        (1e-10,   5e-6),
-    "r_z":          (6.45e3,  25.8e3),
-    "c2":           (0.5e-12, 2e-12),
-    "noise_v":      (10e-9,   2e-6),
-    "x1_peak_step": (1e-3,    0.3),
+    "r_in":         (1e3,     400e3),
+    "c1":           (0.2e-12, 80e-12),
+    "c_sum":        (1e-15,   10e-12),
+    "ota_gain":     (10,      1e6),
+    "ota_pole_hz":  (100,     100e6),
+    "i1":           (-200e-6, -0.5e-6),
+    "i2":           (-56e-6,  -0.14e-6),
+    "gm_slope":     (1.25e-6, 500e-6),
+    "g_out":        (1e-11,   50e-6),
+    "r_z":          (645,     258e3),
+    "c2":           (0.05e-12, 20e-12),
+    "c_x2":         (1e-15,   10e-12),
+    "noise_v":      (1e-9,    20e-6),
+    "x1_peak_step": (0.1e-3,  1.0),
 }
 
 
@@ -183,6 +188,17 @@ def branch(frequency, node, target):
     return 1 / conductance, capacitance(frequency, numpy.ones_like(node), node, target)
 
 
+def node_capacitance(frequency, node, r_z, c2, g_out, target):
+    """Capacitance of one x2 node to ground, from its voltage under a 1 A AC current.
+
+    The C2 branch and the leak are taken out of the node admittance, and what
+    is left is read as a capacitance at one frequency.
+    """
+    omega = 2 * math.pi * frequency
+    rest = 1 / node - 1 / (r_z + 1 / (1j * omega * c2)) - g_out
+    return float(at(frequency, rest.imag / omega, target))
+
+
 def states(high, low):
     """r_in as a chord across both DAC states, and the DAC amplitudes into sump and x2p."""
     across, through, dac1, dac2 = (high[index] - low[index] for index in range(4))
@@ -297,7 +313,8 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     folder = Path(folder)
     (folder / "probed.spice").write_text(probed())
     log = simulate(folder, "front_end.sp", header, netlist,
-                   ("high.txt", "low.txt", "noise.txt", "tail.txt", "quiet.txt", "gm.txt", "leak.txt", "ac.txt"))
+                   ("high.txt", "low.txt", "noise.txt", "tail.txt", "quiet.txt", "gm.txt", "leak.txt", "ac.txt",
+                    "x2node.txt"))
     simulate(folder, "step.sp", header, netlist, ("step.txt",))
 
     # DAC states
@@ -326,6 +343,8 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     found["c1"] = capacitance(frequency, c1_current, c1_voltage, 1e6)
     found["c_sum"] = capacitance(frequency, rest, summing, upper)
     found["r_z"], found["c2"] = branch(frequency, joint, 1e6)
+    frequency, node = complex_columns(folder / "x2node.txt", 1)
+    found["c_x2"] = node_capacitance(frequency, node[:, 0], found["r_z"], found["c2"], found["g_out"], X2_NODE_HZ)
 
     # noise, power average over the band
     band = BAND_HZ[1] - BAND_HZ[0]

@@ -46,7 +46,7 @@ AGREEMENT_RECORD   = 256
 STATE_CUTS         = 8
 DC_MEAN            = ROOT / "benches" / "dc_mean.sp"
 
-SCALARS     = ("r_in", "c1", "c_sum", "ota_gain", "ota_pole_hz", "i1", "g_out", "r_z", "c2", "i2",
+SCALARS     = ("r_in", "c1", "c_sum", "ota_gain", "ota_pole_hz", "i1", "g_out", "r_z", "c2", "c_x2", "i2",
                "q_trip", "dac_rise", "dac_fall", "offset", "noise_v", "gain_noise", "jitter_rms")
 TABLES      = ("gm", "delay", "trim")
 

@@ -60,11 +60,17 @@ Xdut   vdd 0 inp inn vref clk t5 t4 t3 t2 t1 t0 dout alfdelta
 * x2 held at its common mode
 * ----------------------------------------------------------------------------
 * x2d sets x2 differential for the leak. Iinj drives the C2 branch alone,
-* because x2p is held.
+* because x2p is held. For the last AC run the holding inductors are made
+* open, and Ix2p and Ix2n drive x2 differentially to find its node
+* capacitance.
 Vx2d   x2d   0     0
-Bx2p   xdut.x2p 0  V = v(xdut.vcm2) + 0.5*v(x2d)
-Bx2n   xdut.x2n 0  V = v(xdut.vcm2) - 0.5*v(x2d)
+Bx2p   hx2p  0     V = v(xdut.vcm2) + 0.5*v(x2d)
+Bx2n   hx2n  0     V = v(xdut.vcm2) - 0.5*v(x2d)
+Lx2p   hx2p  xdut.x2p 1p
+Lx2n   hx2n  xdut.x2n 1p
 Iinj   0     xdut.xgmc.capp dc 0 ac 1
+Ix2p   0     xdut.x2p dc 0 ac 0
+Ix2n   0     xdut.x2n dc 0 ac 0
 
 * noiseless copy of the DAC1 switch current into sump
 Btail  tail  0     V = i(v.xdut.vd1p)
@@ -121,7 +127,10 @@ wrdata gm.txt v(xdut.x1p)-v(xdut.x1n) i(v.xdut.vgp) i(v.xdut.vgn) x1cm
 destroy all
 
 dc vx2d -0.05 0.05 0.05
-wrdata leak.txt i(bx2p) i(bx2n)
+* the holding sources' currents, as they were read before the inductors
+let heldp = -i(lx2p)
+let heldn = -i(lx2n)
+wrdata leak.txt heldp heldn
 destroy all
 
 * ----------------------------------------------------------------------------
@@ -135,5 +144,16 @@ let vc1  = v(xdut.x1n) - v(xdut.sump)
 let rest = ic1 + i(v.xdut.xint1.xcore.vrp) - i(v.xdut.xint1.xcore.vcn) - i(v.xdut.xint1.xcore.vrn)
 let cap  = v(xdut.xgmc.capp)
 wrdata ac.txt real(x1) imag(x1) real(vs) imag(vs) real(ic1) imag(ic1) real(vc1) imag(vc1) real(rest) imag(rest) real(cap) imag(cap)
+destroy all
+
+* x2 free at AC
+alter lx2p = 1e9
+alter lx2n = 1e9
+alter iinj acmag = 0
+alter ix2p acmag = 1
+alter ix2n acmag = -1
+ac dec 10 100k 1g
+let node = (v(xdut.x2p) - v(xdut.x2n))/2
+wrdata x2node.txt real(node) imag(node)
 .endc
 .end
