@@ -9,8 +9,9 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 DRAWN     := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 PYTHON    ?= python3
+RUN       ?= build/signoff/alfdelta
 
-.PHONY: all deps netlist layout plots test signoff check demo clean
+.PHONY: all deps plot-deps netlist layout plots datasheet-plots test signoff check demo clean
 
 all: netlist layout
 
@@ -46,12 +47,19 @@ build/layout/%.gds: layout/%.tcl
 plots: layout
 	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py $(DRAWN:%=build/layout/%.gds) --to doc
 
+# The datasheet plots in doc/, committed, from the sign-off run in RUN
+datasheet-plots: deps plot-deps
+	$(PYTHON) tools/plot_datasheet.py $(RUN) --to doc
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+plot-deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 test: deps netlist
 	$(PYTHON) -m pytest -q tests

@@ -80,6 +80,11 @@ make check
 transistor benches can be run one at a time while designing, for example
 `signoff sim signoff/alfdelta.toml ota --corner ss_hot`.
 
+After a sign-off run, `make datasheet-plots` draws the plots of the model's
+spectrum, SNDR against level, quantizer delay and offsets into `doc/` from
+`build/signoff/alfdelta`. Another run folder is given with `RUN=`. Each plot
+names its run folder in a footnote.
+
 ## 3. Tools
 
 The project needs these tools, which it does not install itself:
@@ -91,6 +96,7 @@ The project needs these tools, which it does not install itself:
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models and xschem symbols |
 | Python 3 with NumPy and pytest | spectrum and bit-mean measurements, unit tests (`make deps` installs both) |
+| matplotlib | the datasheet plots (`make datasheet-plots` installs it) |
 | Magic 8.3 | draws the quantizer and DAC switch from `layout/` with the PDK's magicrc, and extracts them for `signoff` |
 | KLayout with its Python module | the PDK's DRC deck inside `signoff`, and the layout plots of `make plots` |
 | netgen | LVS inside `signoff` |
@@ -111,7 +117,7 @@ under `build/`.
 | `layout/` | Magic scripts that draw `quantizer` and `dac_switch` (`make layout`) |
 | `spice/` | `integrator1` and the top level `alfdelta` |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
-| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `netlist_compare.py` (same circuit in two netlists of a cell), `plot_layout.py` (layout plots) |
+| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `netlist_compare.py` (same circuit in two netlists of a cell), `plot_layout.py` (layout plots), `plot_datasheet.py` (datasheet plots from a sign-off run) |
 | `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the modulator and the two drawn cells, the locked limits and the pending list; `crossed/` holds the crossed corners, run outside CI |
 | `doc/` | design description, design review, design failures, crossed corners, layout plots |
