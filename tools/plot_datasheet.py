@@ -222,9 +222,8 @@ def start(size=SIZE, rows=1):
     return canvas, canvas.subplots(rows, 1, sharex=True, squeeze=False)[:, 0]
 
 
-def finish(canvas, target, source, note=""):
+def finish(canvas, target, source):
     canvas.text(0.01, 0.01, source, fontsize=FOOTNOTE, color="0.4", ha="left", va="bottom")
-    canvas.text(0.99, 0.01, note, fontsize=FOOTNOTE, color="0.4", ha="right", va="bottom")
     canvas.tight_layout(rect=(0, 0.03, 1, 1))
     canvas.savefig(target, dpi=DPI)
 
@@ -233,8 +232,8 @@ def draw_spectrum(traces, target, source):
     model_traces = {label: trace for label, trace in traces.items() if label.startswith("model")}
     other = {label: trace for label, trace in traces.items() if label not in model_traces}
     canvas, axes = start(TALL if other else SIZE, 2 if other else 1)
-    for axis, group in zip(axes, (model_traces, other)):
-        for colour, (label, (frequency, level, ratio, count)) in zip(COLOURS, group.items()):
+    for axis, group, colours in zip(axes, (model_traces, other), (COLOURS, COLOURS[len(model_traces):])):
+        for colour, (label, (frequency, level, ratio, count)) in zip(colours, group.items()):
             axis.semilogx(frequency, level, color=colour, linewidth=0.6, alpha=0.85,
                           label=f"{label}, {count} bits, SNDR {ratio:.1f} dB")
         axis.axvline(BAND_HZ, color="0.3", linestyle="--", linewidth=0.8)
@@ -282,11 +281,12 @@ def draw_delay(found, target, source):
                        markersize=4, linestyle=style, linewidth=0.9, label=label)
                 for sign, marker, style, label in sides]
     axis.legend(handles=handles, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=len(handles), frameon=False,
-                handlelength=2.2, columnspacing=1.2)
+                handlelength=2.2, columnspacing=1.2, title="markers: extracted quantizer, lines: model table",
+                title_fontsize=8)
     axis.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axis.set_xlabel("Input overdrive |v| (mV)")
     axis.set_ylabel("Clock edge to DAC midpoint (ns)")
-    finish(canvas, target, source, "markers: extracted quantizer, lines: model table")
+    finish(canvas, target, source)
 
 
 def draw_offsets(untrimmed, trimmed, limit, target, source):
