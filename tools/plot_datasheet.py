@@ -254,7 +254,7 @@ def draw_levels(found, target, source):
         axis.plot([-dynamic_range, 0], [0, dynamic_range], ":", color=colour, linewidth=0.8)
         axis.plot([-dynamic_range], [0], "x", color=colour, markersize=7)
     axis.axhline(0, color="0.3", linewidth=0.8)
-    axis.set_xlim(-100, 0)
+    axis.set_xlim(min([-100] + [-10 * math.ceil(entry[2] / 10 + 0.5) for entry in found.values()]), 0)
     axis.set_xlabel("Input level (dBFS)")
     axis.set_ylabel("SNDR (dB)")
     axis.legend(loc="upper left")
