@@ -232,6 +232,10 @@ def draw_spectrum(traces, target, source):
     model_traces = {label: trace for label, trace in traces.items() if label.startswith("model")}
     other = {label: trace for label, trace in traces.items() if label not in model_traces}
     canvas, axes = start(TALL if other else SIZE, 2 if other else 1)
+
+    # Both panels share a floor 10 dB below all but the deepest few bins in band
+    floor = min(numpy.percentile(level[frequency <= BAND_HZ], 5) for frequency, level, *_ in traces.values()) - 10
+    floor = 20 * math.floor(max(floor, -200) / 20)
     for axis, group, colours in zip(axes, (model_traces, other), (COLOURS, COLOURS[len(model_traces):])):
         for colour, (label, (frequency, level, ratio, count)) in zip(colours, group.items()):
             axis.semilogx(frequency, level, color=colour, linewidth=0.6, alpha=0.85,
@@ -239,7 +243,7 @@ def draw_spectrum(traces, target, source):
         axis.axvline(BAND_HZ, color="0.3", linestyle="--", linewidth=0.8)
         axis.text(BAND_HZ * 1.08, 0.97, "500 kHz", transform=axis.get_xaxis_transform(), fontsize=8, va="top")
         axis.set_ylabel("Power per bin (dBFS)")
-        axis.set_ylim(-160, 10)
+        axis.set_ylim(floor, 10)
         axis.legend(loc="lower right")
     axes[-1].set_xlim(CLOCK_HZ / model.RECORD, CLOCK_HZ / 2)
     axes[-1].set_xlabel("Frequency (Hz)")
