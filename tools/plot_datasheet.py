@@ -241,7 +241,7 @@ def draw_spectrum(traces, target, source):
             axis.semilogx(frequency, level, color=colour, linewidth=0.6, alpha=0.85,
                           label=f"{label}, {count} bits, SNDR {ratio:.1f} dB")
         axis.axvline(BAND_HZ, color="0.3", linestyle="--", linewidth=0.8)
-        axis.text(BAND_HZ * 1.08, 0.97, "500 kHz", transform=axis.get_xaxis_transform(), fontsize=8, va="top")
+        axis.text(BAND_HZ * 1.08, 0.97, f"{BAND_HZ / 1e3:g} kHz", transform=axis.get_xaxis_transform(), fontsize=8, va="top")
         axis.set_ylabel("Power per bin (dBFS)")
         axis.set_ylim(floor, 10)
         axis.legend(loc="lower right")
