@@ -49,14 +49,14 @@ def write_bits(path, bits):
 def write_model_corner(folder, seed):
     folder.mkdir(parents=True)
     figures = {}
-    tone = modulator(10 ** (-6 / 20), model.RECORD, model.TONE_BIN, seed)
+    tone = modulator(10 ** (-6 / 20), model.TONE_RECORD, model.TONE_BIN, seed)
     write_bits(folder / "tone.bits", tone)
     figures["sndr_db"] = sndr(tone, tone=model.TONE_BIN)[0]
     ratios = []
     for level in model.LEVELS:
-        bits = modulator(10 ** (level / 20), model.RECORD, model.TONE_BIN, seed)
+        bits = modulator(10 ** (level / 20), model.LEVEL_RECORD, model.LEVEL_BIN, seed)
         write_bits(folder / f"level{-level}.bits", bits)
-        ratios.append(sndr(bits, tone=model.TONE_BIN)[0])
+        ratios.append(sndr(bits, tone=model.LEVEL_BIN)[0])
     figures["dr_db"] = model.dynamic_range(model.LEVELS, ratios)
     for level, ratio in zip(model.LEVELS, ratios):
         figures[f"sndr_at_{-level}_dbfs_db"] = ratio

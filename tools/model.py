@@ -26,10 +26,16 @@ TONE_BENCH  = ROOT / "benches" / "model_tb.sv"
 CAL_BENCH   = [ROOT / "rtl" / "cal.sv", ROOT / "benches" / "calibration_tb.sv"]
 FULL_SCALE  = 0.4           # V, differential peak
 JITTER_RMS  = 5e-12         # s, the clock's, on each edge
-RECORD      = 1 << 14
 SETTLE      = 512
-TONE_BIN    = 25            # 97.7 kHz in a record of 2^14
 SEED        = 1
+
+# The SNDR tone is taken over 2^16 cycles, whose 512 bins in band hold the
+# estimate's spread to about a quarter of a dB. The range sweep needs only the
+# slope, so its levels take 2^14.
+TONE_RECORD  = 1 << 16
+TONE_BIN     = 101          # 98.6 kHz
+LEVEL_RECORD = 1 << 14
+LEVEL_BIN    = 25           # 97.7 kHz
 
 # Tone levels of the range sweep, dBFS. Only levels at or below the linear
 # limit whose SNDR is well clear of zero take part in the fit.
@@ -124,7 +130,7 @@ def compile_model(folder, bench=(TONE_BENCH,), name="model"):
 
 
 def run_model(folder, image, parameter_file, name, amplitude=0.0, level=0.0, tone_bin=0,
-              record=RECORD, settle=SETTLE, noise=True, jitter=True, states=False, seed=SEED):
+              record=LEVEL_RECORD, settle=SETTLE, noise=True, jitter=True, states=False, seed=SEED):
     """Bits (+1 or -1) of one model run, and its x1 and x2 samples when asked."""
     bits_path = folder / f"{name}.bits"
     states_path = folder / f"{name}.states"
@@ -246,11 +252,17 @@ def spread(states):
 
 
 def agreement(model_states, transistor_states):
-    """Worst relative gap, in %, of the rms of x1 and of x2 between model and transistors."""
+    """Relative gap, in %, of the rms of x2 between model and transistors.
+
+    x2 carries the direct path (I2 R_z) and the gm-C stage, which a wrong loop
+    filter moves. x1 is printed only: the transistors' x1 holds a spike at
+    every DAC edge, coupled from the summing node through C1, which the
+    model's OTA does not make.
+    """
     model, transistors = spread(model_states), spread(transistor_states)
     if min(transistors) <= 0:
         raise Failed("the transistor run's integrators did not move")
-    return max(abs(a / b - 1) for a, b in zip(model, transistors)) * 100, model, transistors
+    return abs(model[1] / transistors[1] - 1) * 100, model, transistors
 
 
 def agreement_figures(folder, header, netlist):
@@ -264,7 +276,7 @@ def agreement_figures(folder, header, netlist):
     measured = transistor_states(folder / "transistors", header, netlist)
     error, model, transistors = agreement(model_states, measured)
     return {
-        "rms_error_pct":        error,
+        "x2_rms_error_pct":     error,
         "x1_rms_model_mv":      model[0] * 1e3,
         "x1_rms_transistor_mv": transistors[0] * 1e3,
         "x2_rms_model_mv":      model[1] * 1e3,
@@ -328,9 +340,10 @@ def model_figures(folder, header, netlist):
 
     amplitude = FULL_SCALE * 10 ** (-6 / 20)
     figures = {"sndr_db": tone_sndr(run_model(folder, image, parameter_file, "tone", amplitude=amplitude,
-                                              tone_bin=TONE_BIN), TONE_BIN)}
+                                              tone_bin=TONE_BIN, record=TONE_RECORD), TONE_BIN)}
     ratios = [tone_sndr(run_model(folder, image, parameter_file, f"level{-level}",
-                                  amplitude=FULL_SCALE * 10 ** (level / 20), tone_bin=TONE_BIN), TONE_BIN)
+                                  amplitude=FULL_SCALE * 10 ** (level / 20), tone_bin=LEVEL_BIN,
+                                  record=LEVEL_RECORD), LEVEL_BIN)
               for level in LEVELS]
     figures["dr_db"] = dynamic_range(LEVELS, ratios)
     for level, ratio in zip(LEVELS, ratios):

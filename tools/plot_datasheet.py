@@ -141,7 +141,7 @@ def spectrum_data(run, corners):
     run holds it."""
     traces = {}
     for corner in SLOW:
-        bits = read_bits(run / "spec" / "model" / corner / "tone.bits", model.RECORD)
+        bits = read_bits(run / "spec" / "model" / corner / "tone.bits", model.TONE_RECORD)
         traces[f"model, {corner}"] = spectrum_trace(bits, model.TONE_BIN)
     record = run / "spec" / "sine" / SINE_CORNER / "dout.txt"
     if record.exists():
@@ -172,13 +172,14 @@ def level_data(run):
         folder = run / "spec" / "model" / corner
         log = folder / "command.log"
         figures = read_figures(log)
-        points = [(-6, "sndr_db", "tone.bits")]
-        points += [(level, f"sndr_at_{-level}_dbfs_db", f"level{-level}.bits") for level in model.LEVELS]
+        points = [(-6, "sndr_db", "tone.bits", model.TONE_RECORD, model.TONE_BIN)]
+        points += [(level, f"sndr_at_{-level}_dbfs_db", f"level{-level}.bits", model.LEVEL_RECORD, model.LEVEL_BIN)
+                   for level in model.LEVELS]
         levels, ratios = [], []
-        for level, name, bits_name in sorted(points):
+        for level, name, bits_name, record, tone_bin in sorted(points):
             printed = figure_of(figures, name, log)
-            bits = read_bits(folder / bits_name, model.RECORD)
-            ratio = spectrum_trace(bits, model.TONE_BIN)[2]
+            bits = read_bits(folder / bits_name, record)
+            ratio = spectrum_trace(bits, tone_bin)[2]
             if abs(ratio - printed) > AGREE_DB:
                 raise Failed(f"{folder / bits_name} gives {ratio:.4f} dB, but {log} prints {name} = {printed:g}")
             levels.append(level)
@@ -245,7 +246,7 @@ def draw_spectrum(traces, target, source):
         axis.set_ylabel("Power per bin (dBFS)")
         axis.set_ylim(floor, 10)
         axis.legend(loc="lower right")
-    axes[-1].set_xlim(CLOCK_HZ / model.RECORD, CLOCK_HZ / 2)
+    axes[-1].set_xlim(CLOCK_HZ / model.TONE_RECORD, CLOCK_HZ / 2)
     axes[-1].set_xlabel("Frequency (Hz)")
     finish(canvas, target, source)
 
