@@ -188,10 +188,10 @@ def test_spectrum_of_the_model(run):
     assert list(traces) == ["model, ss_hot", "model, ss_cold"]
     for corner in plots.SLOW:
         frequency, level, ratio, count = traces[f"model, {corner}"]
-        assert count == model.RECORD
-        assert frequency[0] == pytest.approx(64e6 / model.RECORD)
+        assert count == model.TONE_RECORD
+        assert frequency[0] == pytest.approx(64e6 / model.TONE_RECORD)
         assert frequency[-1] == pytest.approx(32e6)
-        assert frequency[numpy.argmax(level)] == pytest.approx(model.TONE_BIN * 64e6 / model.RECORD)
+        assert frequency[numpy.argmax(level)] == pytest.approx(model.TONE_BIN * 64e6 / model.TONE_RECORD)
         assert ratio == pytest.approx(known["model"][corner]["sndr_db"], abs=1e-3)
 
         # Hann keeps two thirds of the tone's power in its peak bin
