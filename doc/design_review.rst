@@ -11,8 +11,7 @@ reviewers given only the requirements and the plan, who worked concrete cases
 through it. The table below keeps each finding, how it was fixed, and the
 testbench or run that shows the fix. Findings R1 to R8 came from the first
 review, S1 to S5 from the second and T1 to T3 from the review of the first
-whole modulator. A finding whose part is not built yet names the part, and
-that part stands on the pending list. The figures given for R1, R2 and R5
+whole modulator. The figures given for R1, R2 and R5
 come from `signoff sim signoff/alfdelta.toml BENCH` of the reference, ota and
 gmc testbenches at every corner, on the schematics of commit f02cbac.
 
@@ -52,15 +51,20 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - A sign-only binary search keeps the highest non-positive code and can
        leave up to one LSB.
      - medium
-     - The calibration logic must end with a comparison of the final code and
-       the next by the magnitude of their sinc² sums.
-     - calibration logic, not built yet
+     - After the sign search the logic measures the other code of the final
+       pair, compares the magnitudes of the two sinc² sums and keeps the
+       smaller (one more measurement, 4352 cycles).
+     - cal_logic testbench, 13 cases (cal_logic_bench); the planted fault
+       that keeps the larger sum fails 12 of them; offset_after_cal over 30
+       samples
    * - R4
      - A decision window opening 256 cycles after reset sees the start-up
        transient and clears the MSB wrongly.
      - medium
-     - The calibration logic must wait 1024 cycles after start.
-     - calibration logic, not built yet; startup row
+     - The logic waits 1024 cycles after start before its first settling
+       window.
+     - cal_logic testbench, slow-start case (the bitstream held at 1 for 640
+       cycles after start, the final code still the best); startup row
    * - R5
      - An OTA aimed at 55 dB at tt lands near 50.5 dB at ss_hot.
      - medium
@@ -73,15 +77,18 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - low
      - The loop is built for k = 1.1: R_z = 12.9 kohm, C2 = 1 pF,
        I2 = 2.8 uA, C1 = 4 pF.
-     - design section 2; model at every corner, not built yet
+     - design section 2; model SNDR at every corner (row
+       sndr_every_corner, reported), sndr at ss_hot and ss_cold
    * - R7
      - A calibration sample run on the transistor modulator costs 25 CPU
        minutes, 750 for 30 samples.
      - medium
-     - Each sample must take its offset from DC operating points and its trim
-       steps from one DC sweep. The trim testbench already sweeps all 64 codes
-       in one run.
-     - calibration command, not built yet
+     - Each sample takes its offset from DC operating points and its trim
+       steps from one DC sweep of the 64 codes (about 3 s), then the model
+       with that sample's figures is calibrated by the logic in Icarus. A
+       sample takes about 1.7 CPU minutes with the model's block runs.
+     - calibration bench (trim_range, offset_after_cal, cal_time); its time
+       in the CI log
    * - R8
      - The noise budget left out the DAC1 tail, small CM sources and the
        reference noise carried by the tail.
@@ -89,8 +96,12 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - DAC1 tail and CM sources are 40 to 60 um² with 0.3 V of rppd
        degeneration, and every bias line is filtered at 0.8 MHz. The DAC2 CM
        sources are undegenerated because x2 peaks near 0.75 V. Their noise
-       reaches the input divided by the first integrator's gain.
-     - model with noise from .noise, not built yet
+       reaches the input divided by the first integrator's gain. The fix
+       fell short: the bias filter's own 200 kohm resistor puts about
+       5·10⁻⁷/√Hz of relative noise on DAC1's tail, and the input noise is
+       52 nV/√Hz to 63 nV/√Hz besides it, against the 43 nV/√Hz budget
+       (design failures, section 7.3).
+     - model bench with noise from .noise (sndr at ss_hot and ss_cold)
    * - S1
      - The unfolded gm-C pair has its drain (x2) below its source at the x1
        peak, so the stage clips, with 40 mV left at ss_cold.
@@ -121,17 +132,23 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - Jitter on the sampling edge alone leaves the DAC edges clean, so the
        model misses the DAC charge error.
      - medium
-     - The model must put independent 5 ps rms jitter on both clock edges and
-       time its DAC from the jittered falling edge.
-     - model, not built yet
+     - The model puts independent 5 ps rms jitter on both clock edges and
+       times its DAC from the jittered falling edge (model description,
+       section 2).
+     - model bench (sndr at ss_hot and ss_cold)
    * - S5
      - The only agreement row compares the model's delay curve with its own
        source, so a model missing R_z or the gm-C clipping still passes.
      - medium
-     - The model must run the sine testbench's stimulus at tt without noise or
-       jitter, held to the transistor SNDR within a stated tolerance, and its
-       delay curve must be checked between fitted points.
-     - model, not built yet
+     - The model is held to the transistors on the rms of x2 over 256 cycles
+       at a DC input, without noise or jitter, within 10% (model description,
+       section 4). x2 carries R_z's direct path and the gm-C stage, and a
+       tenfold R_z moves the figure by about 100%. The sine record was not
+       used, because testbenches share no results and a second transistor
+       record would double the longest run of CI. The delay curve is checked
+       at inputs between its fitted points.
+     - agreement bench (model_agreement); model_delay bench at every corner
+       (model_delay); the planted R_z fault
    * - T1
      - Long modulator runs stop in ngspice with a time step too small, about
        one run of 400 cycles in four at tt and ss_cold, so a row can go
