@@ -117,12 +117,33 @@ at a DC input of a quarter of full scale, after 128 cycles of settling, with
 neither noise nor jitter in the model (row model_agreement, tt). The
 transistor run is the dc_mean testbench's circuit and clock, so it has the
 same extracted quantizer and the same solver settings. x2 carries the direct
-path I2·R_z and the gm-C stage, which a wrong loop filter moves. The
-tolerance of 10% rests on two figures of the model at tt. Over DC inputs from
-0.23 to 0.27 of full scale and settling of 100 to 200 cycles the rms of x2
-spreads by ±3%, so 10% is about three times the spread that the stimulus
-alone makes. A tenfold error of R_z (the planted fault) moves it by more than
-100%, and a 20% error of R_z, I2 or gm2 by 5% to 20%.
+path I2·R_z and the gm-C stage, which a wrong loop filter moves.
+
+The tolerance of 10% rests on runs of the model with the parameters of tt,
+outside CI. Over DC inputs from 0.23 to 0.27 of full scale and settling of
+100 to 200 cycles the rms of x2 lay between 72.3 mV and 77.2 mV, so the
+stimulus alone moves it by up to 7%. The table gives what an error of one
+parameter does to it at the agreement input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - rms of x2
+   * - R_z tenfold low (the planted fault)
+     - +102%
+   * - gm2 20% high, 20% low
+     - +18.8%, -8.6%
+   * - I2 20% high, 20% low
+     - +10.2%, -6.9%
+   * - R_z 20% high, 20% low
+     - +4.9%, -0.3%
+   * - C_x 50% high, 50% low
+     - -1.7%, +6.2%
+
+A model without R_z or with a gm-C stage 20% strong fails the row, while
+errors of R_z or C_x up to 20% pass it. Those are held by the block runs
+that give the two values.
 
 x1 is printed and not held. The transistors' x1 carries a spike of about
 40 mV for 2 to 3 ns after each DAC edge, coupled from the summing node through
