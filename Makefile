@@ -11,7 +11,7 @@ LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 PYTHON    ?= python3
 RUN       ?= build/signoff/alfdelta
 
-.PHONY: all deps plot-deps netlist layout flow plots datasheet-plots test signoff check demo clean
+.PHONY: all deps plot-deps netlist layout flow plots datasheet-plots test signoff check model-corners demo clean
 
 all: netlist layout
 
@@ -95,6 +95,12 @@ signoff: netlist layout
 	done; exit $$status
 
 check: test signoff
+
+# The model at the corners that no row of the sign-off runs it at, for the
+# spread of the loop coefficients (design review R6); results recorded in
+# the model description
+model-corners: netlist layout
+	signoff sim signoff/alfdelta.toml model --corner tt,ff_cold -j 2 --out build/model_corners
 
 # The modulator converting a tone at typical, with its SNDR and power
 demo: deps netlist layout

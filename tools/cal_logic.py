@@ -7,6 +7,7 @@ import argparse
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -19,6 +20,8 @@ RESET_TEST = "unknown"
 
 # Each offset in mV is added to the parameter file's own. With the nominal
 # table, the end cases leave 1.3 mV, about three steps, past the end codes.
+WORKERS = 4
+
 CASES = (
     ("plain",    0.0),
     ("plain",    1.3),
@@ -147,9 +150,14 @@ def main():
             raise Failed(f"{parameters} is missing")
 
         binary = compile_bench(folder, options.model.resolve())
+
+        # The cases are independent runs, so a few go side by side.
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = [pool.submit(run_case, folder, binary, parameters, number, kind, offset_mv)
+                    for number, (kind, offset_mv) in enumerate(CASES, 1)]
         results = []
-        for number, (kind, offset_mv) in enumerate(CASES, 1):
-            result = run_case(folder, binary, parameters, number, kind, offset_mv)
+        for number, ((kind, _), run) in enumerate(zip(CASES, runs), 1):
+            result = run.result()
             results.append((kind, result))
             print(f"{number:2d} {kind:8s} {result['offset_mv']:9.4f} mV  code {result['code']:2d}  "
                   f"reference {result['reference']:2d}  {result['cycles']:6d} cycles  "

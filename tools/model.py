@@ -9,6 +9,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -28,6 +29,7 @@ FULL_SCALE  = 0.4           # V, differential peak
 JITTER_RMS  = 5e-12         # s, the clock's, on each edge
 SETTLE      = 512
 SEED        = 1
+WORKERS     = 4             # block runs and model runs side by side
 
 # The SNDR tone is taken over 2^16 cycles, whose 512 bins in band hold the
 # estimate's spread to about a quarter of a dB. The range sweep needs only the
@@ -74,21 +76,32 @@ def parameters(folder, header, netlist, search=True, balances=None):
     inputs far from the trip point matter.
     """
     (folder / "blocks").mkdir(parents=True, exist_ok=True)
-    values = dict(blocks.extract(folder / "blocks", header, netlist))
+    (folder / "offset").mkdir(parents=True, exist_ok=True)
+
+    # The three runs share nothing, so they go side by side.
+    def offset_balances():
+        if balances is not None:
+            return balances
+        calibration.simulate(folder / "offset", header, netlist)
+        return calibration.balances(folder / "offset")
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        block_run = pool.submit(blocks.extract, folder / "blocks", header, netlist)
+        curve_run = pool.submit(quantizer_curve.measure, folder / "curve", header, netlist, search)
+        balance_run = pool.submit(offset_balances)
+    values = dict(block_run.result())
+    curve = curve_run.result()
+    balances = balance_run.result()
+
     values["gm"] = values.pop("gm_table")
 
     # DAC1's tail noise is held apart from the rest: it scales with the input.
     values["noise_v"] = values["noise_additive_v"]
     values["gain_noise"] = values["dac1_noise_rel"]
 
-    curve = quantizer_curve.measure(folder / "curve", header, netlist, search=search)
     values.update(q_trip=curve["q_trip"], dac_rise=curve["dac_rise"], dac_fall=curve["dac_fall"],
                   delay=curve["delay"])
 
-    if balances is None:
-        (folder / "offset").mkdir(parents=True, exist_ok=True)
-        calibration.simulate(folder / "offset", header, netlist)
-        balances = calibration.balances(folder / "offset")
     offset, trim = calibration.offset_and_trim(*balances)
     values.update(offset=float(offset), trim=[(code, float(shift)) for code, shift in enumerate(trim)])
 
@@ -339,12 +352,14 @@ def model_figures(folder, header, netlist):
     image = compile_model(folder)
 
     amplitude = FULL_SCALE * 10 ** (-6 / 20)
-    figures = {"sndr_db": tone_sndr(run_model(folder, image, parameter_file, "tone", amplitude=amplitude,
-                                              tone_bin=TONE_BIN, record=TONE_RECORD), TONE_BIN)}
-    ratios = [tone_sndr(run_model(folder, image, parameter_file, f"level{-level}",
-                                  amplitude=FULL_SCALE * 10 ** (level / 20), tone_bin=LEVEL_BIN,
-                                  record=LEVEL_RECORD), LEVEL_BIN)
-              for level in LEVELS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tone = pool.submit(run_model, folder, image, parameter_file, "tone", amplitude=amplitude,
+                           tone_bin=TONE_BIN, record=TONE_RECORD)
+        levels = [pool.submit(run_model, folder, image, parameter_file, f"level{-level}",
+                              amplitude=FULL_SCALE * 10 ** (level / 20), tone_bin=LEVEL_BIN, record=LEVEL_RECORD)
+                  for level in LEVELS]
+    figures = {"sndr_db": tone_sndr(tone.result(), TONE_BIN)}
+    ratios = [tone_sndr(run.result(), LEVEL_BIN) for run in levels]
     figures["dr_db"] = dynamic_range(LEVELS, ratios)
     for level, ratio in zip(LEVELS, ratios):
         figures[f"sndr_at_{-level}_dbfs_db"] = ratio
