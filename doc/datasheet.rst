@@ -41,4 +41,556 @@ circuit with the quantizer and DAC switches extracted from their layouts
 (schematic), or the real-number model with parameters from transistor block
 runs at the same corner (model).
 
-DATASHEET_BODY
+2. Pins
+=======
+
+The pins of the modulator's top cell, alfdelta, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - inp, inn
+     - input
+     - ±400 mV differential full scale, common mode 0.6 V
+   * - vref
+     - input
+     - 0.6 V, sets I_ref, full scale and both integrator common modes
+   * - clk
+     - input
+     - 64 MHz, 50% duty, the rising edge samples
+   * - trim5 to trim0
+     - input
+     - offset-binary trim code, 0.41 mV a step at tt, a higher code adds a
+       positive input
+   * - dout
+     - output
+     - bitstream from the slave latch, 1 when the input is above the trip
+       point; it settles about 0.52 periods after the rising edge
+
+The pins of the calibration logic, cal, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - the modulator's clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; trim goes to 32, busy and done low
+   * - start
+     - input
+     - a rising edge starts a calibration when idle; ignored while busy
+   * - dout
+     - input
+     - the modulator's bitstream, read on the rising edge
+   * - trim[5:0]
+     - output
+     - code to the trim DAC, 32 until the first calibration ends
+   * - busy
+     - output
+     - high from start to the end of the calibration
+   * - done
+     - output
+     - high after a calibration until the next start or reset
+
+3. Operating conditions
+=======================
+
+The modulator is specified over the conditions below. The four corners of
+the sign-off combine them as listed in section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Temperature
+     - -40 °C
+     - 27 °C
+     - 105 °C
+   * - Clock
+     -
+     - 64 MHz, 50% duty
+     -
+   * - Input common mode
+     -
+     - 0.6 V
+     -
+   * - vref
+     -
+     - 0.6 V through 1 kohm
+     -
+   * - Differential input
+     - -400 mV
+     -
+     - +400 mV
+
+4. Performance
+==============
+
+The figures below come from ``signoff run signoff/alfdelta.toml`` as
+``.ci/run`` made it in a fresh clone of commit 038022d, which ended in
+SIGNOFF PASS. The four corners of that run are listed first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors, bipolars
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 °C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 105 °C
+     - worst case
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 °C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -40 °C
+     - best case
+
+Each row of the specification is listed with its limit and its figure at
+every corner where it is held. The margin is taken from the worst figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 11 9 9 9 9 12 16
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Margin
+     - Source
+   * - Mean of 256 bits against DC inputs of -50%, 0, +50% (% of full scale)
+     - ≤ 2
+     - 0.78
+     - 0.78
+     - 1.56
+     - 0.78
+     - 0.44
+     - extracted
+   * - SNDR, -6 dBFS, 93.75 kHz, 2048 cycles (dB)
+     - ≥ 62
+     - 67.22
+     -
+     -
+     -
+     - 5.22
+     - extracted
+   * - SNDR, -6 dBFS, 98.6 kHz, 2^16 cycles, 5 ps jitter, noise (dB)
+     - ≥ 62
+     -
+     - 62.95
+     - 64.72
+     -
+     - 0.95
+     - model
+   * - Supply power while converting (mW)
+     - ≤ 1.2
+     - 0.526
+     -
+     -
+     -
+     - 0.674
+     - extracted
+   * - Start-up, bias and both common modes settled (us)
+     - ≤ 10
+     - 4.95
+     - 5.46
+     - 6.08
+     - 4.55
+     - 3.92
+     - extracted
+   * - Clock-to-DAC delay change, 0.1 mV to 100 mV (% of T)
+     - ≤ 2
+     - 0.0001
+     - 0.0006
+     - 0.0001
+     - 0.0001
+     - 2.0
+     - extracted
+   * - Excess loop delay (T)
+     - 0.45 to 0.60
+     - 0.517 to 0.521
+     - 0.527 to 0.532
+     - 0.527 to 0.533
+     - 0.511 to 0.515
+     - 0.061
+     - extracted
+   * - OTA DC gain (dB)
+     - ≥ 50
+     - 62.0
+     - 57.3
+     - 60.5
+     - 65.6
+     - 7.3
+     - schematic
+   * - First integrator loop phase margin (deg)
+     - ≥ 60
+     - 74.2
+     - 79.2
+     - 75.4
+     - 62.8
+     - 2.8
+     - schematic
+   * - OTA CMFB phase margin (deg)
+     - ≥ 45
+     - 57.4
+     - 57.9
+     - 63.1
+     - 56.3
+     - 11.3
+     - schematic
+   * - gm-C CMFB phase margin (deg)
+     - ≥ 45
+     - 77.4
+     - 78.2
+     - 81.6
+     - 75.5
+     - 30.5
+     - schematic
+   * - Reference loop phase margin (deg)
+     - ≥ 45
+     - 70.8
+     - 78.1
+     - 69.3
+     - 61.3
+     - 16.3
+     - schematic
+   * - Trim step, input-referred (mV)
+     - ≤ 0.5
+     - 0.410
+     - 0.411
+     - 0.397
+     - 0.418
+     - 0.082
+     - schematic
+   * - Model delay curve against the extracted quantizer (ps)
+     - ≤ 20
+     - 0.02
+     - 0.28
+     - 0.01
+     - 0.04
+     - 19.7
+     - model, extracted
+
+The excess loop delay is given over the six flips of the quantizer testbench
+at each corner. The mismatch rows, at tt over 30 samples, are in section 6.
+The rows that the design adds are listed below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Least Vds of the OTA input pair and tail (V)
+     - ≥ 0.1
+     - 0.281
+     - 0.282
+     - 0.212
+     - 0.287
+   * - Least Vds of the gm-C tails (V)
+     - ≥ 0.1
+     - 0.404
+     - 0.423
+     - 0.321
+     - 0.394
+   * - Least Vds of the gm-C pair (V)
+     - ≥ 0.1
+     - 0.423
+     - 0.293
+     - 0.381
+     - 0.543
+   * - Reference current after a 1 ms supply ramp, over its steady value
+     - 0.98 to 1.02
+     - 0.9992
+     - 0.9997
+     - 0.9997
+     - 0.9987
+   * - Reference start from its pass gate at the supply (us)
+     - ≤ 10
+     - 2.76
+     - 3.14
+     - 3.45
+     - 2.40
+   * - Model against transistors, rms of x2 (%)
+     - ≤ 10
+     - 1.1
+     -
+     -
+     -
+
+The stretch rows are printed and gate nothing. The model gives 62.95 dB and
+64.72 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
+69.98 dB and 72.99 dB against 72 dB.
+
+5. Dynamic performance
+======================
+
+The model's SNDR against the input level at both slow corners, from the same
+run, is plotted below (2^14 cycles at each level below -6 dBFS). The dynamic
+range is full scale over the level at which SNDR falls to 0 dB, from the
+levels at or below -20 dBFS whose SNDR is at least 6 dB.
+
+.. image:: sndr_level.png
+
+The output spectra of the model at both slow corners (2^16 cycles) and of the
+transistor modulator at tt (2048 cycles, extracted quantizer, noise-free
+transient) are plotted below.
+
+.. image:: spectrum.png
+
+At the two other corners, the model run of the same CI run gave the figures
+below. The specification holds SNDR at the slow corner only, so these are
+reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR
+     - Dynamic range
+   * - tt
+     - 64.67 dB
+     - 72.98 dB
+   * - ff_cold
+     - 59.83 dB
+     - 72.64 dB
+
+At ff_cold the RC products are about 19% below typical (k = 0.81), which
+sets the loop's coefficients low, and the model without noise or jitter gives
+60.6 dB there (2^16 cycles, outside CI). The design review's estimate for
+that corner was 63.7 dB of SQNR.
+
+5.1 Power
+---------
+
+The modulator draws 0.526 mW at tt while converting (transistor run of the
+power testbench, extracted quantizer). The calibration logic is not in that
+figure. The flow's own estimate for the routed logic with its default
+switching activity is 0.60 mW, and its clock can be gated once done is high.
+
+5.2 Noise
+---------
+
+ngspice's devices are silent in a transient, so the noise is an estimate
+from ``.noise`` of the front end with DAC1 held in one state. It splits into
+an additive input noise and the relative noise of DAC1's tail current, which
+sets full scale and so reaches the input multiplied by the input. The table
+gives both at each corner, from the model bench of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Additive input noise
+     - DAC1 tail, relative
+   * - tt
+     - 52.2 nV/√Hz
+     - 4.96·10⁻⁷ /√Hz
+   * - ss_hot
+     - 63.2 nV/√Hz
+     - 4.99·10⁻⁷ /√Hz
+   * - ss_cold
+     - 47.1 nV/√Hz
+     - 5.10·10⁻⁷ /√Hz
+   * - ff_cold
+     - 43.0 nV/√Hz
+     - 4.74·10⁻⁷ /√Hz
+
+The noise budget was 43 nV/√Hz for everything. The tail's noise comes from
+the bias filter's 200 kohm resistor on the pMOS mirror gates (design
+failures, section 7.3). At a -6 dBFS tone it is about 70 nV/√Hz at the input,
+and at ss_hot noise and jitter together take the model's SNDR from 65.7 dB
+to 62.95 dB (2^16 cycles).
+
+
+6. Calibration
+==============
+
+Calibration runs at start-up with the power stage off, so the sense input is
+zero. The logic sets the trim code by successive approximation from the MSB,
+deciding each bit on the sign of a sinc² sum of the bitstream, and ends with
+one more measurement, because a search on the sign alone can leave a whole
+LSB. The sequence after a rising edge on start is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Cycles
+     - Action
+   * - Wait
+     - 1024
+     - trim at 32, no decision while the modulator starts up
+   * - Six trials, MSB first
+     - 6 × 4352
+     - each trial sets its bit, waits 256 cycles, and sums the bitstream
+       (1 as +1, 0 as -1) over 4096 cycles with triangular weights; a
+       positive sum clears the bit
+   * - Last comparison
+     - 4352
+     - measures the other code of the final pair (code and code + 1) and
+       keeps the code whose sum has the smaller magnitude
+   * - Total
+     - 31,495
+     - 0.492 ms at 64 MHz from start to done; 27,142 cycles when the search
+       ends at code 63, which has no neighbour
+
+The logic is synthesisable SystemVerilog (``rtl/cal.sv``) with one clock and
+an asynchronous reset, 84 flip-flops and a 24-bit signed sum.
+
+6.1 Offset before and after calibration
+---------------------------------------
+
+Each of 30 mismatch samples at tt takes its untrimmed offset and its trim
+steps from DC operating points of the transistor front end, and then the
+model with those figures is calibrated by the logic in Icarus, with noise and
+jitter. The offset after calibration is the sample's own offset with the
+final code's trim shift. The figures below come from the calibration bench of
+the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Limit
+   * - Offset before trim, sigma
+     - 1.38 mV
+     - reported
+   * - Offset before trim, range
+     - -2.29 mV to +4.42 mV
+     -
+   * - Untrimmed offset over the trim half-range, sigma
+     - 0.106
+     - ≤ 0.25
+   * - Trim half-range
+     - 12.65 mV to 13.30 mV
+     -
+   * - Trim steps
+     - 0.097 mV to 0.649 mV
+     -
+   * - Offset after calibration, largest magnitude
+     - 0.352 mV
+     - ≤ 0.5 mV
+   * - Offset after calibration, mean magnitude
+     - 0.162 mV
+     -
+   * - Calibration time from reset
+     - 0.492 ms in every sample
+     - ≤ 1 ms
+
+The offsets are plotted below, signed before trim and as a magnitude after
+calibration.
+
+.. image:: offset_histogram.png
+
+6.2 Logic verification
+----------------------
+
+The self-checking testbench of the logic, around the model with the design's
+nominal values, passed all 13 cases (failures 0), and the reset test counted
+no unknown output (design description, section 7). The planted fault that
+keeps the larger sum in the last step failed 12 cases. The routed block
+times as below, from the flow of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Limit
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - 1.442 ns
+     - ≥ 0
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - 0.128 ns
+     - ≥ 0
+   * - Router violations
+     - 0
+     - 0
+
+7. Model
+========
+
+The real-number model and its parameters are described in the model
+description. It is held to the transistors on the rms of x2 within 1.1%
+(limit 10%), and its delay table to the extracted quantizer within 0.28 ps
+(limit 20 ps). The quantizer's delay against input, extracted and in the
+model's table, is plotted below for every corner.
+
+.. image:: quantizer_delay.png
+
+8. Layout
+=========
+
+The quantizer and the DAC switch are drawn in Magic from the PDK's device
+generators and extracted with capacitance only. The calibration logic is
+placed and routed by the PDK's stock OpenROAD flow. Each drawn cell's
+configuration ended in SIGNOFF PASS in the same run, with no DRC error and an
+LVS match. The table lists the three blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Notes
+   * - quantizer
+     - 2227 um²
+     - 153 fF of extracted wiring
+   * - dac_switch
+     - 32 um²
+     - 2.8 fF of extracted wiring
+   * - cal
+     - 226.9 um × 226.9 um die, 13,906 um² of cells
+     - 1,027 cells, 84 flip-flops, 38% utilisation
+
+.. image:: quantizer_layout.png
+
+.. image:: dac_switch_layout.png
+
+.. image:: cal_layout.png
+
+The plots of sections 5 to 7 were drawn by ``make datasheet-plots`` from the
+run folder of that CI run, and the layout plots by ``make plots``.

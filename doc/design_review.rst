@@ -77,8 +77,9 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - low
      - The loop is built for k = 1.1: R_z = 12.9 kohm, C2 = 1 pF,
        I2 = 2.8 uA, C1 = 4 pF.
-     - design section 2; model SNDR at every corner (row
-       sndr_every_corner, reported), sndr at ss_hot and ss_cold
+     - design section 2; sndr at ss_hot and ss_cold; the model at tt and
+       ff_cold (``make model-corners``, model description, section 5), which
+       gave 59.8 dB at ff_cold, below the estimate, reported only
    * - R7
      - A calibration sample run on the transistor modulator costs 25 CPU
        minutes, 750 for 30 samples.

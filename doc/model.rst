@@ -153,4 +153,88 @@ make. Its rms is therefore higher on the transistors.
 5. Results
 ==========
 
-RESULTS
+The model's figures and its main parameters at each corner are listed below,
+from the model, model_delay and agreement benches of the CI run of commit
+038022d. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles with
+noise and jitter, and the dynamic range from tones of -80 to -20 dBFS over
+2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where the
+specification holds SNDR. The tt and ff_cold columns come from the same run,
+whose configuration then still ran the model at every corner; ``make
+model-corners`` repeats them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR (dB)
+     - 64.67
+     - 62.95
+     - 64.72
+     - 59.83
+   * - Dynamic range (dB)
+     - 72.98
+     - 69.98
+     - 72.99
+     - 72.64
+   * - R_in (kohm), C1 (pF)
+     - 19.99, 4.00
+     - 22.33, 4.40
+     - 21.78, 4.40
+     - 17.83, 3.60
+   * - I1, I2 (uA a side)
+     - 9.91, 2.80
+     - 8.81, 2.49
+     - 8.91, 2.52
+     - 11.15, 3.14
+   * - OTA gain, pole (kHz)
+     - 1256, 91.4
+     - 742, 100.2
+     - 1079, 103.7
+     - 1887, 94.7
+   * - R_z (kohm), C2 (pF), C_x (fF)
+     - 12.82, 1.00, 176
+     - 14.31, 1.10, 180
+     - 13.97, 1.10, 172
+     - 11.44, 0.90, 176
+   * - Additive noise (nV/√Hz), DAC1 tail (10⁻⁷/√Hz)
+     - 52.2, 4.96
+     - 63.2, 4.99
+     - 47.1, 5.10
+     - 43.0, 4.74
+   * - Delay, positive and negative input (ns)
+     - 8.147, 8.141
+     - 8.302, 8.286
+     - 8.322, 8.310
+     - 8.046, 8.039
+   * - DAC rise, fall ramp (ps)
+     - 66, 75
+     - 58, 198
+     - 182, 140
+     - 158, 22
+   * - Delay table against the extracted curve (ps)
+     - 0.02
+     - 0.28
+     - 0.01
+     - 0.04
+
+At tt the model holds the rms of x2 of the transistors within 1.1% (72.3 mV
+against 73.1 mV). The rms of x1 is 41.6 mV against 50.7 mV, for the reason
+given in section 4.
+
+Without noise or jitter the same parameters give 68.9 dB at tt, 65.7 dB at
+ss_hot, 68.7 dB at ss_cold and 60.6 dB at ff_cold (2^16 cycles, outside CI).
+The low figure at ff_cold follows the RC products, which are 19% below
+typical there, so the loop's b and c coefficients sit below their exact
+values, where the loss is steep. Noise and jitter cost 2.8 dB to 4.2 dB, most
+of it the bias filter's noise (design failures, section 7.3).
+
+The DAC ramps are read as the 10% to 90% time of the differential DAC1
+current over 0.8. A ramp centred on the current's midpoint delivers the
+charge of an ideal step at that midpoint, so the ramp's length moves the
+charge only through the OTA's settling, and the spread of these figures over
+the corners is of little weight. The midpoints carry the asymmetry that
+matters, 5 ps to 16 ps between the two directions.

@@ -24,18 +24,20 @@ which gives the direct path without a third DAC.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit b93c0aa, at the four corners of the
-configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF OPEN. The
-whole `.ci/run`, with the runs of the two drawn cells beside it, took 25
-minutes on 8 cores. The quantizer and both DAC switches were simulated from
-their extracted layouts, and the OTA, gm-C stage, bias cell and trim DAC from
-their schematics with estimated wire loads. The model is not built yet. Each
-figure is the worst over the row's corners and points.
+`.ci/run` made in a fresh clone of commit 038022d, at the four corners of the
+configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
+quantizer and both DAC switches were simulated from their extracted layouts,
+and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
+estimated wire loads. Model figures come from the real-number model with
+parameters from transistor block runs at the same corner. Each figure is the
+worst over the row's corners and points. The datasheet (`doc/datasheet.rst`)
+gives every corner.
 
 | row | limit | worst figure | corners | source |
 |---|---|---|---|---|
 | mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (ss_cold, -50%) | all | extracted quantizer |
 | SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 67.2 dB | tt | extracted quantizer |
+| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 62.95 dB (ss_hot) | ss_hot, ss_cold | model |
 | supply power while converting | at most 1.2 mW | 0.526 mW | tt | extracted quantizer |
 | start-up, bias and both common modes settled | at most 10 us | 6.08 us (ss_cold) | all | extracted quantizer |
 | clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.0006% (ss_hot) | all | extracted |
@@ -47,14 +49,24 @@ figure is the worst over the row's corners and points.
 | reference loop phase margin | at least 45° | 61.3° (ff_cold) | all | schematic |
 | trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
 | untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.106 (offset sigma 1.38 mV) | tt | extracted quantizer |
-| offset after calibration, calibration time, model SNDR, model delay, calibration logic | | not built yet | | |
+| offset after calibration, 30 samples | at most 0.5 mV | 0.352 mV | tt | model with transistor offsets and trim steps |
+| calibration finished after reset | at most 1 ms | 0.492 ms | tt | model and logic in Icarus |
+| model delay curve against the extracted quantizer | within 20 ps | 0.28 ps (ss_hot) | all | model, extracted |
+| calibration logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | logic around the model |
+| calibration logic slack, slow and fast corners, 5% derate | setup and hold at least 0 | 1.442 ns, 0.128 ns | one run | routed block |
+| router violations | 0 | 0 | one run | routed block |
 
-The project adds rows for the design review's cases. The least Vds of the OTA
-input pair is 0.21 V (ss_cold), of the gm-C tails 0.32 V (ss_cold) and of the
-gm-C pair over the combined x1 and x2 swing 0.29 V (ss_hot), against 0.1 V.
-After a 1 ms supply ramp the reference current is within 0.13% of its steady
-value, and from its pass gate forced to the supply it reaches 80% in 3.4 us
-at most. Parts not built yet and their rows stand in `signoff/pending`.
+The stretch rows gate nothing: the model gives 62.95 dB of SNDR against 68 dB
+and 69.98 dB of dynamic range against 72 dB at ss_hot. The project adds rows
+for the design review's cases. The least Vds of the OTA input pair is 0.21 V
+(ss_cold), of the gm-C tails 0.32 V (ss_cold) and of the gm-C pair over the
+combined x1 and x2 swing 0.29 V (ss_hot), against 0.1 V. After a 1 ms supply
+ramp the reference current is within 0.13% of its steady value, and from its
+pass gate forced to the supply it reaches 80% in 3.4 us at most. The model
+holds the rms of x2 of the transistor modulator within 1.1% (limit 10%).
+`signoff/pending` is empty. The three planted faults of the modulator
+configuration (a reference compensation digit, a tenfold R_z, a sign slip in
+the logic's last comparison) were all caught.
 
 The drawn cells have configurations of their own, `signoff/quantizer.toml`
 and `signoff/dac_switch.toml`, which ended in SIGNOFF PASS in the same run:
@@ -93,6 +105,7 @@ The project needs these tools, which it does not install itself:
 |---|---|
 | `signoff` | the sign-off command; `signoff help` describes it |
 | ngspice 45 | every transistor bench |
+| Icarus Verilog 13 | the real-number model and the calibration logic's testbenches |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models and xschem symbols |
 | Python 3 with NumPy and pytest | spectrum and bit-mean measurements, unit tests (`make deps` installs both) |
@@ -117,9 +130,11 @@ under `build/`.
 | `xschem/` | leaf cells: `ota`, `gmc`, `quantizer`, `dac_switch`, `bias`, `trim_dac` |
 | `layout/` | Magic scripts that draw `quantizer` and `dac_switch` (`make layout`) |
 | `spice/` | `integrator1` and the top level `alfdelta` |
+| `model/` | `alfdelta_model.sv`, the real-number model of the loop |
+| `rtl/` | `cal.sv`, the start-up calibration logic |
 | `flow/` | ORFS settings and timing constraints of the calibration logic, and `cal_flow.sh`, which runs the flow and times the routed block at the slow and fast corners |
-| `benches/` | ngspice testbenches, one for each figure of the specification |
-| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `netlist_compare.py` (same circuit in two netlists of a cell), `cal_flow.py` (slack and router figures of the calibration flow), `plot_layout.py` (layout plots), `plot_datasheet.py` (datasheet plots from a sign-off run) |
-| `tests/` | unit tests of the measurements, and planted faults in `tests/faults/` |
+| `benches/` | ngspice testbenches, one for each figure of the specification; the model's block runs (`blocks/`) and delay curve; SystemVerilog testbenches of the model and the logic |
+| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `blocks.py` and `quantizer_curve.py` (model parameters from block runs), `model.py` (the model, its agreement and the calibration of each sample), `cal_logic.py` (the logic's testbench), `netlist_compare.py` (same circuit in two netlists of a cell), `cal_flow.py` (slack and router figures of the calibration flow), `plot_layout.py` (layout plots), `plot_datasheet.py` (datasheet plots from a sign-off run) |
+| `tests/` | unit tests of the measurements, the model's nominal values for the logic testbench in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the modulator and the two drawn cells, the locked limits and the pending list; `crossed/` holds the crossed corners, run outside CI |
-| `doc/` | design description, design review, design failures, crossed corners, layout plots |
+| `doc/` | datasheet, design description, model description, design review, design failures, crossed corners, plots |
