@@ -147,8 +147,9 @@ the sign-off combine them as listed in section 4.
 ==============
 
 The figures below come from ``signoff run signoff/alfdelta.toml`` as
-``.ci/run`` made it in a fresh clone of commit 038022d, which ended in
-SIGNOFF PASS. The four corners of that run are listed first.
+``.ci/run`` made it in a fresh clone of commit 110dc1d, which ended in
+SIGNOFF PASS. An earlier CI run, of commit 038022d, gave the same figures.
+The four corners of that run are listed first.
 
 .. list-table::
    :header-rows: 1
@@ -378,9 +379,10 @@ transient) are plotted below.
 
 .. image:: spectrum.png
 
-At the two other corners, the model run of the same CI run gave the figures
-below. The specification holds SNDR at the slow corner only, so these are
-reported.
+At the two other corners, the CI run of commit 038022d, whose configuration
+then ran the model at every corner, gave the figures below (``make
+model-corners`` repeats them). The specification holds SNDR at the slow
+corner only, so these are reported.
 
 .. list-table::
    :header-rows: 1
@@ -405,8 +407,11 @@ that corner was 63.7 dB of SQNR.
 
 The modulator draws 0.526 mW at tt while converting (transistor run of the
 power testbench, extracted quantizer). The calibration logic is not in that
-figure. The flow's own estimate for the routed logic with its default
-switching activity is 0.60 mW, and its clock can be gated once done is high.
+figure. The flow's own estimate for the routed logic, with the flow's default
+switching activity, is 0.60 mW at its slow corner and 0.93 mW at its fast
+corner (finish report of the cal_flow bench in the same run). The logic's
+clock keeps running after done while its registers hold. Its power in that
+state was not estimated apart.
 
 5.2 Noise
 ---------
@@ -415,7 +420,8 @@ ngspice's devices are silent in a transient, so the noise is an estimate
 from ``.noise`` of the front end with DAC1 held in one state. It splits into
 an additive input noise and the relative noise of DAC1's tail current, which
 sets full scale and so reaches the input multiplied by the input. The table
-gives both at each corner, from the model bench of the same run.
+gives both at each corner, from the model bench of the same run at ss_hot
+and ss_cold and of the run of 038022d at tt and ff_cold.
 
 .. list-table::
    :header-rows: 1

@@ -2,9 +2,9 @@
 .. design_review.rst  Review findings against the plan, and their cover
 .. ----------------------------------------------------------------------------
 
-=====================
+======================
 alfdelta design review
-=====================
+======================
 
 The plan was reviewed twice before and during the design, each time by
 reviewers given only the requirements and the plan, who worked concrete cases
@@ -173,8 +173,13 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - The configuration runs at reltol=1e-3, and the sine record at
        reltol=5e-4, which keeps its SNDR within 0.6 dB of a run at 1e-4
        (design failures, section 6.6). The configurations run side by side,
-       so the drawn cells take cores that the sine record leaves idle. The
-       whole .ci/run of commit b93c0aa took 25 minutes on 8 cores.
+       so the drawn cells take cores that the sine record leaves idle. With
+       the model, calibration and logic benches, the whole .ci/run of commit
+       038022d took 45.7 minutes on 8 cores. The model and logic benches now
+       run their independent runs side by side, and the model at tt and
+       ff_cold left CI for a make target; the whole .ci/run of commit
+       110dc1d took 39 minutes (sign-off of the modulator 1983 s, its
+       faults 340 s).
      - CI time in the closing note of each landing
    * - T3
      - Every leaf schematic was a grid of devices joined by net labels, so its

@@ -154,13 +154,13 @@ make. Its rms is therefore higher on the transistors.
 ==========
 
 The model's figures and its main parameters at each corner are listed below,
-from the model, model_delay and agreement benches of the CI run of commit
-038022d. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles with
+from the model, model_delay and agreement benches of the CI runs of commits
+038022d and 110dc1d, which gave the same figures. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles with
 noise and jitter, and the dynamic range from tones of -80 to -20 dBFS over
 2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where the
-specification holds SNDR. The tt and ff_cold columns come from the same run,
-whose configuration then still ran the model at every corner; ``make
-model-corners`` repeats them.
+specification holds SNDR. The tt and ff_cold columns come from the run of
+038022d, whose configuration then still ran the model at every corner;
+``make model-corners`` repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,27 @@ charge of an ideal step at that midpoint, so the ramp's length moves the
 charge only through the OTA's settling, and the spread of these figures over
 the corners is of little weight. The midpoints carry the asymmetry that
 matters, 5 ps to 16 ps between the two directions.
+
+6. What the model leaves out
+============================
+
+The model is linear between events apart from the gm-C table, and leaves out
+the effects below. Each was either measured on the transistors or is small
+against the loop's own figures.
+
+- The summing node's peak after a DAC edge. The transistors' v_s peaks at
+  47 mV about 1.1 ns after a DAC1 step at tt and settles to 13.4 mV, while the
+  one-pole OTA rises smoothly to 13.6 mV. The OTA's output is soft at high
+  frequency and it has a second pole near 30 MHz, which one pole cannot
+  make. The lost charge through R_in differs by a few femtocoulombs an edge
+  against 155 fC of I1·T, and the agreement row and the tt record (67.2 dB on
+  the transistors, 2048 cycles, against 68.9 dB in the model without noise,
+  2^16 cycles) bound its effect.
+- The quantizer's hysteresis, -0.18 mV to -0.35 mV over the corners. The
+  model decides on x2 less the mean of the two trip points.
+- The DAC current's shape within an edge, which is taken as a linear ramp.
+- Common-mode behaviour, and the gm-C stage's output current against x2
+  beyond the leak g_out.
+- The noise of the gm-C stage and the quantizer, which reaches the input
+  divided by the first integrator's gain, and the frequency shape of the
+  front end's noise, which is taken as its power average over the band.

@@ -24,8 +24,10 @@ which gives the direct path without a third DAC.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit 038022d, at the four corners of the
+`.ci/run` made in a fresh clone of commit 110dc1d, at the four corners of the
 configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
+whole `.ci/run`, with the runs of the two drawn cells beside it, took 39
+minutes on 8 cores. The
 quantizer and both DAC switches were simulated from their extracted layouts,
 and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
 estimated wire loads. Model figures come from the real-number model with
@@ -92,7 +94,8 @@ make check
 transistor benches can be run one at a time while designing, for example
 `signoff sim signoff/alfdelta.toml ota --corner ss_hot`.
 
-After a sign-off run, `make datasheet-plots` draws the plots of the model's
+`make model-corners` runs the model at tt and ff_cold, the corners where no
+row of the sign-off runs it. After a sign-off run, `make datasheet-plots` draws the plots of the model's
 spectrum, SNDR against level, quantizer delay and offsets into `doc/` from
 `build/signoff/alfdelta`. Another run folder is given with `RUN=`. Each plot
 names its run folder in a footnote.
