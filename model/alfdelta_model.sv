@@ -17,7 +17,7 @@ module alfdelta_model (
 
     localparam int  TABLE = 128;
     localparam real UNSET = -1e300;
-    localparam real PI   = 3.141592653589793;
+    localparam real PI    = 3.141592653589793;
 
     real r_in, c1, c_sum, ota_gain, ota_pole_hz, i1;
     real gm_table_x[TABLE], gm_table_y[TABLE];
@@ -44,7 +44,8 @@ module alfdelta_model (
     // State
     // ------------------------------------------------------------------------
 
-    real vs, x1, vc, x2;        // summing node, integrator outputs (differential V)
+    real vs, x1, x2;            // summing node and integrator outputs, differential
+    real vc;                    // C2's voltage behind R_z, one side
     real time_now;              // ns, state is valid here
     real u_held;                // input over the interval being integrated
     int  trim_held;

@@ -31,9 +31,9 @@ SETTLE      = 512
 SEED        = 1
 WORKERS     = 4             # block runs and model runs side by side
 
-# The SNDR tone is taken over 2^16 cycles, whose 512 bins in band hold the
-# estimate's spread to about a quarter of a dB. The range sweep needs only the
-# slope, so its levels take 2^14.
+# The SNDR tone is taken over 2^16 cycles, with four times the bins in band
+# of 2^14, whose estimate spread by about 0.7 dB either way. The range sweep
+# needs only the slope, so its levels take 2^14.
 TONE_RECORD  = 1 << 16
 TONE_BIN     = 101          # 98.6 kHz
 LEVEL_RECORD = 1 << 14

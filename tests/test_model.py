@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# test_model.py  Model runs, range fit, agreement and parameter file
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import model  # noqa: E402
+
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def nominal_values():
+    """The nominal parameter file as the dictionary that write_parameters takes."""
+    values, lines = {}, [line.split() for line in NOMINAL.read_text().splitlines()
+                         if line.strip() and not line.startswith("#")]
+    index = 0
+    while index < len(lines):
+        name, value = lines[index]
+        if name in model.TABLES:
+            count = int(value)
+            values[name] = [tuple(map(float, row)) for row in lines[index + 1:index + 1 + count]]
+            index += count + 1
+        else:
+            values[name] = float(value)
+            index += 1
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Model runs with a known answer
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level", [0.1, -0.16])
+def test_bit_mean_follows_a_dc_input(tmp_path, image, level):
+    bits = model.run_model(tmp_path, image, NOMINAL, "dc", level=level, record=2048, settle=256,
+                           noise=False, jitter=False)
+    # full scale is 2 I1 R_in = 0.4 V; the mean of 2048 bits holds it to a few 2/2048
+    assert bits.mean() == pytest.approx(level / 0.4, abs=0.01)
+
+
+def test_tone_is_converted(tmp_path, image):
+    bits = model.run_model(tmp_path, image, NOMINAL, "tone", amplitude=0.2, tone_bin=model.LEVEL_BIN,
+                           record=model.LEVEL_RECORD, noise=False, jitter=False)
+    assert model.tone_sndr(bits, model.LEVEL_BIN) > 62
+
+
+def test_offset_moves_the_mean(tmp_path, image):
+    shifted = tmp_path / "shifted.txt"
+    values = nominal_values()
+    values["offset"] = 0.02
+    model.write_parameters(shifted, values)
+    bits = model.run_model(tmp_path, image, shifted, "offset", record=2048, settle=256, noise=False, jitter=False)
+    assert bits.mean() == pytest.approx(0.05, abs=0.01)
+
+
+def test_states_are_written_through_each_period(tmp_path, image):
+    _, states = model.run_model(tmp_path, image, NOMINAL, "states", level=0.1, record=64, settle=64,
+                                noise=False, jitter=False, states=True)
+    assert states.shape == (64 * model.STATE_CUTS, 2)
+    phases = states[:, 1].reshape(-1, model.STATE_CUTS).std(axis=0)
+    assert phases.max() > 1.5 * phases.min()
+
+
+def test_missing_parameter_stops_the_model(tmp_path, image):
+    broken = tmp_path / "broken.txt"
+    broken.write_text("\n".join(line for line in NOMINAL.read_text().splitlines() if not line.startswith("r_z")))
+    with pytest.raises(model.Failed):
+        model.run_model(tmp_path, image, broken, "broken", record=64, settle=16)
+
+
+# ----------------------------------------------------------------------------
+# Range fit and agreement
+# ----------------------------------------------------------------------------
+
+def test_dynamic_range_from_the_linear_levels():
+    levels = model.LEVELS
+    ratios = [level + 70.0 for level in levels]
+    assert model.dynamic_range(levels, ratios) == pytest.approx(70.0)
+
+
+def test_levels_under_the_noise_are_left_out():
+    levels = (-80, -70, -60, -50)
+    ratios = (-20.0, 5.0, 12.0, 22.0)
+    assert model.dynamic_range(levels, ratios) == pytest.approx(72.0)
+
+
+def test_range_without_two_clear_levels_fails():
+    with pytest.raises(model.Failed):
+        model.dynamic_range((-80, -70, -10), (-10.0, 2.0, 60.0))
+
+
+def test_agreement_is_the_x2_gap():
+    rng = numpy.random.default_rng(1)
+    transistors = numpy.column_stack([rng.standard_normal(2048), 2 * rng.standard_normal(2048)])
+    error, found, reference = model.agreement(transistors * [3.0, 1.1], transistors)
+    assert error == pytest.approx(10.0, rel=1e-9)
+    error, _, _ = model.agreement(transistors * [1.0, 0.8], transistors)
+    assert error == pytest.approx(20.0, rel=1e-9)
+
+
+def test_agreement_with_still_transistors_fails():
+    still = numpy.zeros((64, 2))
+    with pytest.raises(model.Failed):
+        model.agreement(still + 1.0, still)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file and transistor deck
+# ----------------------------------------------------------------------------
+
+def test_parameter_file_round_trip(tmp_path):
+    values = nominal_values()
+    path = tmp_path / "written.txt"
+    model.write_parameters(path, values)
+    again = path.read_text().split()
+    assert again[again.index("r_z") + 1] == "12900"
+    assert again[again.index("trim") + 1] == "64"
+
+
+@pytest.mark.parametrize("name, value", [("c_x2", None), ("i1", math.nan), ("gm", [(0.0, 0.0)])])
+def test_parameter_file_refuses_gaps(tmp_path, name, value):
+    values = nominal_values()
+    values[name] = value
+    with pytest.raises(model.Failed):
+        model.write_parameters(tmp_path / "gap.txt", values)
+
+
+def test_transistor_deck_holds_the_agreement_input():
+    deck = model.transistor_deck("/some/header.spice", "/some/cells.spice")
+    assert ".param vin_frac = 0.25" in deck
+    assert ".include /some/header.spice" in deck
+    assert f".include {ROOT}/spice/alfdelta.spice" in deck
+    assert "wrdata states.txt x1 x2" in deck
