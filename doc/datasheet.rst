@@ -147,8 +147,9 @@ the sign-off combine them as listed in section 4.
 ==============
 
 The figures below come from ``signoff run signoff/alfdelta.toml`` as
-``.ci/run`` made it in a fresh clone of commit 110dc1d, which ended in
-SIGNOFF PASS. An earlier CI run, of commit 038022d, gave the same figures.
+``.ci/run`` made it in a fresh clone of commit 1bb9e03, which ended in
+SIGNOFF PASS. The CI runs of commits 038022d and 110dc1d gave the same
+figures.
 The four corners of that run are listed first.
 
 .. list-table::
@@ -308,8 +309,8 @@ every corner where it is held. The margin is taken from the worst figure.
      - 19.7
      - model, extracted
 
-The excess loop delay is given over the six flips of the quantizer testbench
-at each corner. The mismatch rows, at tt over 30 samples, are in section 6.
+The excess loop delay is given over the flips of the quantizer testbench at
+each corner. The mismatch rows, at tt over 30 samples, are in section 6.
 The rows that the design adds are listed below, from the same run.
 
 .. list-table::
@@ -363,8 +364,8 @@ The stretch rows are printed and gate nothing. The model gives 62.95 dB and
 64.72 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
 69.98 dB and 72.99 dB against 72 dB.
 
-5. Dynamic performance
-======================
+5. Conversion, power and noise
+==============================
 
 The model's SNDR against the input level at both slow corners, from the same
 run, is plotted below (2^14 cycles at each level below -6 dBFS). The dynamic

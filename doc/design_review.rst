@@ -178,8 +178,8 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        038022d took 45.7 minutes on 8 cores. The model and logic benches now
        run their independent runs side by side, and the model at tt and
        ff_cold left CI for a make target; the whole .ci/run of commit
-       110dc1d took 39 minutes (sign-off of the modulator 1983 s, its
-       faults 340 s).
+       1bb9e03 took 38 minutes (sign-off of the modulator 1931 s, its
+       faults 342 s).
      - CI time in the closing note of each landing
    * - T3
      - Every leaf schematic was a grid of devices joined by net labels, so its

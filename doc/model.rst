@@ -155,12 +155,12 @@ make. Its rms is therefore higher on the transistors.
 
 The model's figures and its main parameters at each corner are listed below,
 from the model, model_delay and agreement benches of the CI runs of commits
-038022d and 110dc1d, which gave the same figures. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles with
-noise and jitter, and the dynamic range from tones of -80 to -20 dBFS over
-2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where the
-specification holds SNDR. The tt and ff_cold columns come from the run of
-038022d, whose configuration then still ran the model at every corner;
-``make model-corners`` repeats them.
+038022d, 110dc1d and 1bb9e03, which gave the same figures. SNDR is taken with
+a -6 dBFS tone at 98.6 kHz over 2^16 cycles with noise and jitter, and the
+dynamic range from tones of -80 to -20 dBFS over 2^14 cycles. The sign-off
+runs the model at ss_hot and ss_cold, where the specification holds SNDR. The
+tt and ff_cold columns come from the run of 038022d, whose configuration then
+still ran the model at every corner; ``make model-corners`` repeats them.
 
 .. list-table::
    :header-rows: 1

@@ -24,9 +24,9 @@ which gives the direct path without a third DAC.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit 110dc1d, at the four corners of the
+`.ci/run` made in a fresh clone of commit 1bb9e03, at the four corners of the
 configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
-whole `.ci/run`, with the runs of the two drawn cells beside it, took 39
+whole `.ci/run`, with the runs of the two drawn cells beside it, took 38
 minutes on 8 cores. The
 quantizer and both DAC switches were simulated from their extracted layouts,
 and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
