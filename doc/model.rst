@@ -160,7 +160,8 @@ a -6 dBFS tone at 98.6 kHz over 2^16 cycles with noise and jitter, and the
 dynamic range from tones of -80 to -20 dBFS over 2^14 cycles. The sign-off
 runs the model at ss_hot and ss_cold, where the specification holds SNDR. The
 tt and ff_cold columns come from the run of 038022d, whose configuration then
-still ran the model at every corner; ``make model-corners`` repeats them.
+still ran the model at every corner. ``make model-corners`` repeated both
+columns exactly on commit ed2d631.
 
 .. list-table::
    :header-rows: 1

@@ -95,7 +95,10 @@ transistor benches can be run one at a time while designing, for example
 `signoff sim signoff/alfdelta.toml ota --corner ss_hot`.
 
 `make model-corners` runs the model at tt and ff_cold, the corners where no
-row of the sign-off runs it. After a sign-off run, `make datasheet-plots` draws the plots of the model's
+row of the sign-off runs it. `signoff sim` holds every row at the corners it
+is given, so the target ends in an error while the model's SNDR at ff_cold
+(59.8 dB) stays below 62 dB, a corner where the specification does not hold
+it. After a sign-off run, `make datasheet-plots` draws the plots of the model's
 spectrum, SNDR against level, quantizer delay and offsets into `doc/` from
 `build/signoff/alfdelta`. Another run folder is given with `RUN=`. Each plot
 names its run folder in a footnote.
