@@ -6,12 +6,13 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
-from calibration import Failed, read_pairs, run_deck
+from calibration import FAILURES, Failed, read_pairs
 
 ROOT      = Path(__file__).resolve().parents[1]
 BENCHES   = ROOT / "benches" / "blocks"
@@ -103,7 +104,17 @@ def deck(name, header, netlist):
 
 
 def simulate(folder, name, header, netlist, outputs):
-    return run_deck(folder, name, deck(name, header, netlist), outputs)
+    stem = Path(name).stem
+    (folder / name).write_text(deck(name, header, netlist))
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(folder / f"{stem}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{stem}.log").read_text(errors="replace")
+    if done.returncode or (found := FAILURES.search(text)):
+        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
+        raise Failed(f"ngspice: {reason}; see {folder / f'{stem}.log'}")
+    return text
 
 
 def temperature(log):

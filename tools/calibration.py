@@ -83,24 +83,16 @@ def deck(header, netlist):
     return text
 
 
-def run_deck(folder, name, text, outputs=()):
-    """The log of one ngspice run of a deck written into folder, whose old outputs are removed first."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(text)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    log_path = folder / f"{Path(name).stem}.log"
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
-    if done.returncode or (found := FAILURES.search(log_text)):
-        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
-        raise Failed(f"ngspice: {reason}; see {log_path}")
-    return log_text
-
-
 def simulate(folder, header, netlist):
-    run_deck(folder, "calibration.sp", deck(header, netlist), ("codes.txt", "low.txt"))
+    (folder / "calibration.sp").write_text(deck(header, netlist))
+    for name in ("codes.txt", "low.txt"):
+        (folder / name).unlink(missing_ok=True)
+    with open(folder / "calibration.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "calibration.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "calibration.log").read_text(errors="replace")
+    if done.returncode or (found := FAILURES.search(text)):
+        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
+        raise Failed(f"ngspice: {reason}; see {folder / 'calibration.log'}")
 
 
 def balances(folder):

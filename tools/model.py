@@ -76,6 +76,7 @@ def parameters(folder, header, netlist, search=True, balances=None):
     inputs far from the trip point matter.
     """
     (folder / "blocks").mkdir(parents=True, exist_ok=True)
+    (folder / "offset").mkdir(parents=True, exist_ok=True)
 
     # The three runs share nothing, so they go side by side.
     def offset_balances():
@@ -237,7 +238,15 @@ def transistor_deck(header, netlist):
 
 def transistor_states(folder, header, netlist):
     """x1 and x2 of the transistor modulator on a uniform grid over the record."""
-    calibration.run_deck(folder, "agreement.sp", transistor_deck(header, netlist), ("states.txt",))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "agreement.sp").write_text(transistor_deck(header, netlist))
+    (folder / "states.txt").unlink(missing_ok=True)
+    with open(folder / "agreement.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "agreement.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "agreement.log").read_text(errors="replace")
+    if done.returncode or (found := calibration.FAILURES.search(text)):
+        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
+        raise Failed(f"ngspice: {reason}; see {folder / 'agreement.log'}")
     table = numpy.loadtxt(folder / "states.txt", ndmin=2)
     if table.shape[1] != 4 or not numpy.all(numpy.isfinite(table)):
         raise Failed("states.txt: expected four finite columns")

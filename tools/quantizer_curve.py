@@ -6,13 +6,11 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from calibration import Failed, run_deck  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[1]
 CIRCUIT   = ROOT / "benches" / "quantizer.sp"
@@ -26,8 +24,14 @@ BETWEEN   = (3e-5, 3e-4, 3e-3, 3e-2)
 # Without the trip search, only inputs far beyond any trip point are used
 LARGE     = (1e-2, 3e-2, 1e-1)
 
+FAILURES  = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                       r"interrupted due to error|no such vector", re.I | re.M)
 POINT     = re.compile(r"^curve_point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 TRIPS     = re.compile(r"^curve_trips\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+class Failed(Exception):
+    pass
 
 
 # ----------------------------------------------------------------------------
@@ -77,7 +81,15 @@ def deck(header, netlist, magnitudes, search=True):
 
 
 def simulate(folder, header, netlist, magnitudes, search=True):
-    return run_deck(folder, "curve.sp", deck(header, netlist, magnitudes, search))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "curve.sp").write_text(deck(header, netlist, magnitudes, search))
+    with open(folder / "curve.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "curve.log").read_text(errors="replace")
+    if done.returncode or (found := FAILURES.search(text)):
+        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
+        raise Failed(f"ngspice: {reason}; see {folder / 'curve.log'}")
+    return text
 
 
 # ----------------------------------------------------------------------------
