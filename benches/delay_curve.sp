@@ -62,12 +62,14 @@ while side < 2
       meas tran tdac when idac=$&imid cross=1 td=$&before > /dev/null
       meas tran t10 when idac=$&i10 cross=1 td=$&before > /dev/null
       meas tran t90 when idac=$&i90 cross=1 td=$&before > /dev/null
+      meas tran charge integ idac from=$&before to=$&after > /dev/null
       let slot   = first + ($index - 2)/2
       let input  = sign*magnitudes[$&slot]
-      let delay  = tdac - tclock
+      let delay  = after - (charge - ibefore*(after - before))/(iafter - ibefore) - tclock
       let width  = t90 - t10
       let swing  = iafter - ibefore
-      echo "curve_point $&input $&delay $&width $&swing"
+      let middle = tdac - tclock
+      echo "curve_point $&input $&delay $&width $&swing $&middle"
     end
     destroy all
     let first = first + 3

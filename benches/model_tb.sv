@@ -7,7 +7,7 @@
 module model_tb;
 
     localparam real PERIOD = 15.625;        // ns, 64 MHz
-    localparam int  CUTS   = 8;             // input updates a period
+    localparam int  CUTS   = 4;             // input updates a period
     localparam real PI     = 3.141592653589793;
 
     logic       clk = 0;
@@ -17,9 +17,9 @@ module model_tb;
 
     alfdelta_model dut (.clk(clk), .vin(vin), .trim(trim), .dout(dout));
 
-    int  settle, record, tone_bin, code, state_cuts, bits_file, states_file;
+    int  settle, record, tone_bin, code, bits_file;
     real amplitude, level, frequency;
-    string bits_path, states_path;
+    string bits_path;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -53,28 +53,13 @@ module model_tb;
         if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "model_tb: no +bits=FILE");
         bits_file = $fopen(bits_path, "w");
         if (bits_file == 0) $fatal(1, "model_tb: cannot write %s", bits_path);
-        states_file = 0;
-        state_cuts = 8;
-        if ($value$plusargs("states=%s", states_path)) begin
-            states_file = $fopen(states_path, "w");
-            if (states_file == 0) $fatal(1, "model_tb: cannot write %s", states_path);
-        end
 
         repeat (settle) @(posedge clk);
-        fork
-            for (int n = 0; n < record; n++) begin
-                @(posedge clk);
-                $fdisplay(bits_file, "%0d", dout);
-            end
-            if (states_file != 0)
-                repeat (record * state_cuts) begin
-                    dut.advance($realtime);
-                    $fdisplay(states_file, "%.6e %.6e", dut.x1, dut.x2);
-                    #(PERIOD / state_cuts);
-                end
-        join
+        for (int n = 0; n < record; n++) begin
+            @(posedge clk);
+            $fdisplay(bits_file, "%0d", dout);
+        end
         $fclose(bits_file);
-        if (states_file != 0) $fclose(states_file);
         $finish;
     end
 

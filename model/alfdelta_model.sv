@@ -28,23 +28,30 @@ module alfdelta_model (
     int  side_points[2];
     real trim_step[64];
     real noise_v, gain_noise, jitter_rms, offset;
+    real spike_tau[3], spike_amp[3], dac1_shift;
     int  gm_points, delay_points;
 
     // Clock edges lag clk by a fixed latency, so that an edge with negative
     // jitter can still be scheduled.
     localparam real LATENCY   = 0.1;    // ns
-    localparam real STEP_MAX  = 2.0;    // ns, between events
-    localparam real NOISE_DT  = 2.0;    // ns, noise sample-and-hold
-    localparam real RAMP_CUTS = 4;
+    localparam real STEP_MAX  = 4.0;    // ns, between events
+    localparam real NOISE_DT  = 3.90625; // ns, noise sample-and-hold, a quarter period
 
     int  seed_jitter, seed_noise;
     bit  noise_on, jitter_on;
+
+    // Replay: decisions read from +replay=FILE, one a rising edge, in place
+    // of the comparator, to hold the loop filter to a transistor record
+    int  replay_file;
 
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
 
     real vs, x1, x2;            // summing node and integrator outputs, differential
+    real spike[3];              // x1's transient after the last DAC edges, by time constant
+    real x1_out;                // the OTA output, x1 with that transient
+    real spike_time;            // when the DAC edge under way passes its midpoint
     real vc;                    // C2's voltage behind R_z, one side
     real time_now;              // ns, state is valid here
     real u_held;                // input over the interval being integrated
@@ -59,12 +66,20 @@ module alfdelta_model (
     // Numerics
     // ------------------------------------------------------------------------
 
-    // (exp(a h) - 1) / a without the cancellation at small a h
+    // (exp(a h) - 1) / a and (exp(a h) - 1 - a h) / a^2, the weights of a
+    // constant and of a ramp input, without the cancellation at small a h
     function automatic real growth(input real a, input real h);
         real ah;
         ah = a * h;
-        if (ah > -1e-6 && ah < 1e-6) return h * (1.0 + ah / 2.0 + ah * ah / 6.0);
+        if (ah > -1e-4 && ah < 1e-4) return h * (1.0 + ah / 2.0 + ah * ah / 6.0);
         return ($exp(ah) - 1.0) / a;
+    endfunction
+
+    function automatic real ramp_growth(input real a, input real h);
+        real ah;
+        ah = a * h;
+        if (ah > -1e-3 && ah < 1e-3) return h * h * (0.5 + ah / 6.0 + ah * ah / 24.0);
+        return ($exp(ah) - 1.0 - ah) / (a * a);
     endfunction
 
     // Jitter and noise draw from separate streams, so either can be
@@ -81,14 +96,42 @@ module alfdelta_model (
         return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
     endfunction
 
+    // (exp(a h) - exp(b h)) / (a - b), the weight of an input exp(b t),
+    // from the two exponentials
+    function automatic real exp_growth(input real a, input real b, input real h, input real ea, input real eb);
+        real d;
+        d = (a - b) * h;
+        if (d > -1e-6 && d < 1e-6) return h * ea * (1.0 - d / 2.0);
+        return (ea - eb) / (a - b);
+    endfunction
+
+    // The table's segment that holds x, hunted from the last one found,
+    // since x1 moves little between calls
+    int gm_segment = 1;
+
+    function automatic int gm_find(input real x);
+        while (gm_segment > 1 && gm_table_x[gm_segment - 1] > x) gm_segment--;
+        while (gm_segment < gm_points - 1 && gm_table_x[gm_segment] < x) gm_segment++;
+        return gm_segment;
+    endfunction
+
     function automatic real gm_current(input real x);
         int k;
         if (x <= gm_table_x[0]) return gm_table_y[0];
         if (x >= gm_table_x[gm_points - 1]) return gm_table_y[gm_points - 1];
-        k = 1;
-        while (gm_table_x[k] < x) k++;
+        k = gm_find(x);
         return gm_table_y[k - 1] + (gm_table_y[k] - gm_table_y[k - 1])
                * (x - gm_table_x[k - 1]) / (gm_table_x[k] - gm_table_x[k - 1]);
+    endfunction
+
+    function automatic real gm_slope(input real x);
+        int k;
+        k = gm_find(x);
+        return (gm_table_y[k] - gm_table_y[k - 1]) / (gm_table_x[k] - gm_table_x[k - 1]);
+    endfunction
+
+    function automatic real spike_total();
+        return spike[0] + spike[1] + spike[2];
     endfunction
 
     // Delay from the sampling edge to the DAC current's midpoint, from the
@@ -126,72 +169,152 @@ module alfdelta_model (
     // for the DAC1 current's own noise, which sets full scale, so in band it
     // reaches the input multiplied by the input.
 
-    // x' = M x + b over h (ns), exactly, by Sylvester's formula with the two
-    // real roots of M. The slow root is taken from the determinant to avoid
-    // the cancellation of a root near zero.
+    // x' = M x + b + r t over h (ns), exactly, by Sylvester's formula with
+    // the two real roots of M: each function of M is
+    // (f(l1) (M - l2) - f(l2) (M - l1)) / (l1 - l2). The slow root is taken
+    // from the determinant to avoid the cancellation of a root near zero.
     task automatic linear2(input real m11, input real m12, input real m21, input real m22,
-                           input real b1, input real b2, input real h, inout real p, inout real q);
-        real half_trace, det, root, l1, l2, e1, e2, f1, f2, p0, q0;
+                           input real b1, input real b2, input real r1, input real r2,
+                           input real e1, input real e2, input real e3,
+                           input real d1, input real d2, input real d3,
+                           input real h, inout real p, inout real q);
+        real half_trace, det, root, l1, l2, w1, w2, v1, v2;
         half_trace = (m11 + m22) / 2.0;
         det  = m11 * m22 - m12 * m21;
         root = $sqrt(half_trace * half_trace - det);
         l2 = half_trace - root;
         l1 = det / l2;
-        e1 = $exp(l1 * h);
-        e2 = $exp(l2 * h);
-        f1 = growth(l1, h);
-        f2 = growth(l2, h);
-        p0 = p;
-        q0 = q;
-        p = ((e1 * (m11 - l2) - e2 * (m11 - l1)) * p0 + (e1 - e2) * m12 * q0
-             + (f1 * (m11 - l2) - f2 * (m11 - l1)) * b1 + (f1 - f2) * m12 * b2) / (l1 - l2);
-        q = ((e1 - e2) * m21 * p0 + (e1 * (m22 - l2) - e2 * (m22 - l1)) * q0
-             + (f1 - f2) * m21 * b1 + (f1 * (m22 - l2) - f2 * (m22 - l1)) * b2) / (l1 - l2);
+
+        // weights of the state, the constant input, the ramp and the
+        // exponential inputs, which drive the first component alone
+        w1 = $exp(l1 * h);
+        w2 = $exp(l2 * h);
+        v1 = w1 * p + growth(l1, h) * b1 + ramp_growth(l1, h) * r1;
+        v2 = w2 * p + growth(l2, h) * b1 + ramp_growth(l2, h) * r1;
+
+        if (e1 != 0.0 || e2 != 0.0 || e3 != 0.0) begin
+            v1 = v1 + exp_growth(l1, -1.0 / spike_tau[0], h, w1, d1) * e1
+                 + exp_growth(l1, -1.0 / spike_tau[1], h, w1, d2) * e2
+                 + exp_growth(l1, -1.0 / spike_tau[2], h, w1, d3) * e3;
+            v2 = v2 + exp_growth(l2, -1.0 / spike_tau[0], h, w2, d1) * e1
+                 + exp_growth(l2, -1.0 / spike_tau[1], h, w2, d2) * e2
+                 + exp_growth(l2, -1.0 / spike_tau[2], h, w2, d3) * e3;
+        end
+        w1 = w1 * q + growth(l1, h) * b2 + ramp_growth(l1, h) * r2;
+        w2 = w2 * q + growth(l2, h) * b2 + ramp_growth(l2, h) * r2;
+
+        // (v, w) hold f(l) applied to the first and second components
+        p = ((m11 - l2) * v1 - (m11 - l1) * v2 + m12 * (w1 - w2)) / (l1 - l2);
+        q = (m21 * (v1 - v2) + (m22 - l2) * w1 - (m22 - l1) * w2) / (l1 - l2);
     endtask
 
-    task automatic integrate(input real h, input real u, input real s);
-        real wp, x1_start, j2, y;
+    // The DAC state and the gm-C current move linearly over an interval,
+    // from their values at its ends, which is exact inside a DAC ramp and
+    // leaves only the curvature of x1 against time. x1's transient after a
+    // DAC edge reaches the gm-C stage through the slope of its table, as
+    // exponential inputs. DAC1 acts later than DAC2 by dac1_shift, the charge
+    // that the summing node's excursion loses through R_in.
+    task automatic integrate(input real h, input real u, input real s1_start, input real s1_end,
+                             input real s2_start, input real s2_end);
+        real wp, scale, x1_start, j_start, j_end, slope, y;
+        real decay[3];
 
         // integrator 1
         wp = 2.0 * PI * ota_pole_hz * 1e-9;                       // per ns
+        scale = 1e-9 / (c1 + c_sum);
         x1_start = x1;
-        linear2(-(1.0 / r_in + c1 * ota_gain * wp * 1e9) / (c1 + c_sum) * 1e-9, c1 * wp / (c1 + c_sum),
+        linear2(-(1.0 / r_in + c1 * ota_gain * wp * 1e9) * scale, c1 * wp / (c1 + c_sum),
                 wp * ota_gain, -wp,
-                (u / r_in + 2.0 * s * i1) / (c1 + c_sum) * 1e-9, 0.0, h, vs, x1);
+                (u / r_in + 2.0 * s1_start * i1) * scale, 0.0,
+                2.0 * (s1_end - s1_start) / h * i1 * scale, 0.0, 0.0, 0.0, 0.0, 1.0, 1.0, 1.0, h, vs, x1);
 
-        // integrator 2, gm held at its mean over the interval
-        j2 = (gm_current(x1_start) + gm_current(x1)) / 2.0 + s * i2;
+        // integrator 2
+        j_start = gm_current(x1_start) + s2_start * i2;
+        j_end   = gm_current(x1) + s2_end * i2;
+        slope = 0.0;
+        for (int i = 0; i < 3; i++) decay[i] = (spike[i] != 0.0) ? $exp(-h / spike_tau[i]) : 0.0;
+        if (spike[0] != 0.0 || spike[1] != 0.0 || spike[2] != 0.0)
+            slope = gm_slope((x1_start + x1) / 2.0) / c_x2 * 1e-9;
         y  = x2 / 2.0;
         linear2(-(1.0 / r_z + g_out) / c_x2 * 1e-9, 1.0 / (r_z * c_x2) * 1e-9,
                 1.0 / (r_z * c2) * 1e-9, -1.0 / (r_z * c2) * 1e-9,
-                j2 / c_x2 * 1e-9, 0.0, h, y, vc);
+                j_start / c_x2 * 1e-9, 0.0, (j_end - j_start) / h / c_x2 * 1e-9, 0.0,
+                slope * spike[0], slope * spike[1], slope * spike[2], decay[0], decay[1], decay[2], h, y, vc);
         x2 = 2.0 * y;
+
+        // a transient decayed below a microvolt is dropped, which saves its
+        // exponentials for the rest of the period
+        for (int i = 0; i < 3; i++) begin
+            spike[i] = spike[i] * decay[i];
+            if (spike[i] > -1e-6 && spike[i] < 1e-6) spike[i] = 0.0;
+        end
     endtask
 
-    // Bring the state from time_now to t. Intervals end at the DAC ramp's
-    // corners, at noise samples and at STEP_MAX, and inside the ramp at a
-    // quarter of its length, with the DAC state at the interval's middle.
+    // Bring the state from time_now to t. Intervals end at the corners of
+    // both DAC ramps, at the midpoint where x1's transient starts, at noise
+    // samples and at STEP_MAX.
     task automatic advance(input real t);
         real stop, h, u;
         while (time_now < t) begin
             stop = t;
             if (time_now < ramp_start && ramp_start < stop) stop = ramp_start;
             if (time_now < ramp_end && ramp_end < stop) stop = ramp_end;
-            if (time_now >= ramp_start && time_now < ramp_end
-                && time_now + (ramp_end - ramp_start) / RAMP_CUTS < stop)
-                stop = time_now + (ramp_end - ramp_start) / RAMP_CUTS;
+            if (time_now < ramp_start + dac1_shift && ramp_start + dac1_shift < stop) stop = ramp_start + dac1_shift;
+            if (time_now < ramp_end + dac1_shift && ramp_end + dac1_shift < stop) stop = ramp_end + dac1_shift;
+            if (time_now < spike_time && spike_time < stop) stop = spike_time;
             if (noise_on && noise_next_time < stop) stop = noise_next_time;
             if (time_now + STEP_MAX < stop) stop = time_now + STEP_MAX;
             h = stop - time_now;
             u = u_held * (1.0 + gain_now) + offset + trim_step[trim_held] + noise_now;
-            integrate(h, u, dac_state(time_now + h / 2.0));
+            if (h > 1e-9)
+                integrate(h, u, dac_state(time_now - dac1_shift), dac_state(stop - dac1_shift),
+                          dac_state(time_now), dac_state(stop));
             time_now = stop;
+            if (time_now == spike_time)
+                for (int i = 0; i < 3; i++) spike[i] = spike[i] + (s_to - s_from) * spike_amp[i];
             if (noise_on && time_now >= noise_next_time) begin
                 noise_now = gaussian(1) * noise_v / $sqrt(2.0 * NOISE_DT * 1e-9);
                 gain_now  = gaussian(1) * gain_noise / $sqrt(2.0 * NOISE_DT * 1e-9);
                 noise_next_time = noise_next_time + NOISE_DT;
             end
         end
+        x1_out = x1 + spike_total();
+    endtask
+
+    // A replay starts from a transistor record's states at a sampling edge,
+    // with the DAC in the state it then holds and the input u. The summing
+    // node is taken on the ramp that the OTA then follows, and C2 as lagging
+    // the x2 node by the current through R_z.
+    task automatic start(input real x1_start, input real x2_start, input real s_start, input real u);
+        real wp, y;
+        wp = 2.0 * PI * ota_pole_hz;
+        time_now = $realtime;
+        x1 = x1_start;
+        x2 = x2_start;
+        vs = (x1 + (u / r_in + 2.0 * s_start * i1) / (c1 * wp)) / (ota_gain + 1.0 / (r_in * c1 * wp));
+        y  = x2 / 2.0;
+        vc = y - r_z * (gm_current(x1) + s_start * i2 - g_out * y);
+        s_from = s_start;
+        s_to   = s_start;
+        ramp_start = -1;
+        ramp_end   = -1;
+        spike_time = -1;
+        for (int i = 0; i < 3; i++) spike[i] = 0.0;
+        x1_out = x1;
+    endtask
+
+    // The same from a record that holds the summing node and C2 as well
+    task automatic restart(input real x1_start, input real x2_start, input real vs_start, input real vc_start,
+                           input real s_start);
+        advance($realtime);
+        x1 = x1_start;
+        x2 = x2_start;
+        vs = vs_start;
+        vc = vc_start / 2.0;
+        for (int i = 0; i < 3; i++) spike[i] = 0.0;
+        x1_out = x1;
+        s_from = s_start;
+        s_to   = s_start;
     endtask
 
     // ------------------------------------------------------------------------
@@ -247,6 +370,11 @@ module alfdelta_model (
         q_trip = UNSET;
         dac_rise = UNSET;   dac_fall = UNSET;   offset = UNSET;
         noise_v = UNSET;    gain_noise = UNSET; jitter_rms = UNSET;
+        dac1_shift = UNSET;
+        for (int i = 0; i < 3; i++) begin
+            spike_tau[i] = UNSET;
+            spike_amp[i] = UNSET;
+        end
         gm_points = 0;
         delay_points = 0;
         trim_step[0] = UNSET;
@@ -270,6 +398,13 @@ module alfdelta_model (
             else if (name == "noise_v") noise_v = value;
             else if (name == "gain_noise") gain_noise = value;
             else if (name == "jitter_rms") jitter_rms = value * 1e9;
+            else if (name == "dac1_shift") dac1_shift = value * 1e9;
+            else if (name == "spike_tau1") spike_tau[0] = value * 1e9;
+            else if (name == "spike_tau2") spike_tau[1] = value * 1e9;
+            else if (name == "spike_tau3") spike_tau[2] = value * 1e9;
+            else if (name == "spike_amp1") spike_amp[0] = value;
+            else if (name == "spike_amp2") spike_amp[1] = value;
+            else if (name == "spike_amp3") spike_amp[2] = value;
             else if (name == "gm") begin
                 gm_points = int'(value);
                 read_table(file, name, gm_points);
@@ -321,6 +456,12 @@ module alfdelta_model (
         require(offset, "offset");      require(noise_v, "noise_v");
         require(gain_noise, "gain_noise");
         require(jitter_rms, "jitter_rms");
+        require(dac1_shift, "dac1_shift");
+        for (int i = 0; i < 3; i++) begin
+            require(spike_tau[i], "spike_tau");
+            require(spike_amp[i], "spike_amp");
+            if (spike_tau[i] <= 0) $fatal(1, "model: spike_tau%0d is not positive", i + 1);
+        end
         require(trim_step[0], "trim");
         if (gm_points == 0) $fatal(1, "model: no gm table");
         if (delay_points == 0) $fatal(1, "model: no delay table");
@@ -330,10 +471,17 @@ module alfdelta_model (
         found = $value$plusargs("seed=%d", seed);
         seed_jitter = 2 * seed + 1;
         seed_noise  = 2 * seed + 2;
+        replay_file = 0;
+        if ($value$plusargs("replay=%s", path)) begin
+            replay_file = $fopen(path, "r");
+            if (replay_file == 0) $fatal(1, "model: cannot open %s", path);
+        end
         noise_on  = !$test$plusargs("no_noise") && (noise_v > 0 || gain_noise > 0);
         jitter_on = !$test$plusargs("no_jitter") && jitter_rms > 0;
 
-        vs = 0; x1 = 0; vc = 0;
+        vs = 0; x1 = 0; vc = 0; x1_out = 0;
+        for (int i = 0; i < 3; i++) spike[i] = 0.0;
+        spike_time = -1;
         time_now = 0;
         u_held = vin;
         trim_held = trim;
@@ -374,6 +522,12 @@ module alfdelta_model (
         advance($realtime);
         decision = (x2 - q_trip) > 0;
         decision_delay = quantizer_delay(x2 - q_trip);
+        if (replay_file != 0) begin
+            int bit_read;
+            if ($fscanf(replay_file, "%d", bit_read) != 1) $fatal(1, "model: the replay ends at %.3f ns", $realtime);
+            decision = bit_read != 0;
+            decision_delay = quantizer_delay((decision ? 1.0 : -1.0) * ((x2 > q_trip) ? x2 - q_trip : q_trip - x2));
+        end
     end
 
     // The DAC follows the jittered falling edge by the slave's own delay,
@@ -393,6 +547,7 @@ module alfdelta_model (
             s_to = next ? 1.0 : -1.0;
             ramp_start = $realtime;
             ramp_end   = $realtime + ramp;
+            spike_time = $realtime + ramp / 2.0;
         end
         dout = next;
     end

@@ -12,7 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from blocks import (PERIOD, Failed, branch, capacitance, complex_columns, device, gm_table,  # noqa: E402
-                    leak, node_capacitance, noise, ota_fit, peak, probe, read_printed, slope_at_zero, states)
+                    first_integrator, leak, node_capacitance, noise, ota_fit, peak, probe, read_printed,
+                    slope_at_zero, spike_fit, states)
 
 FREQUENCY = numpy.logspace(1, 9, 81)
 
@@ -231,3 +232,65 @@ def test_node_capacitance_scales():
 def test_node_capacitance_outside_sweep_fails():
     with pytest.raises(Failed):
         node_capacitance(FREQUENCY, x2_node(0.2e-12), 12.8e3, 1e-12, 0.4e-6, 5e9)
+
+
+# ----------------------------------------------------------------------------
+# First integrator after the DAC edges
+# ----------------------------------------------------------------------------
+
+LOOP = {"ota_pole_hz": 100e3, "ota_gain": 1250.0, "c1": 4e-12, "c_sum": 0.2e-12, "r_in": 20e3, "i1": -10e-6}
+
+
+def step_run(spike=(0.02, 0.3e-9, 1.5e-9), lasting=1e-3):
+    """x1 of a step run whose transient is known: the model's integrator, a spike and a lasting step."""
+    time = numpy.arange(0, 20e-9, 10e-12)
+    shape = numpy.clip((numpy.abs(time - 6.5e-9) - 4.5e-9) / 0.1e-9, -1, 1)
+    x1 = first_integrator(LOOP, time, 2 * LOOP["i1"] * (shape - shape[0]))
+    amplitude, rise, fall = spike
+    for edge, change in ((2.05e-9, -2), (11.05e-9, 2)):
+        after = numpy.clip(time - edge, 0, None)
+        on = time > edge
+        x1 = x1 + change * on * (amplitude * (numpy.exp(-after / fall) - numpy.exp(-after / rise)) + lasting / 2)
+    return time, x1, shape
+
+
+def test_integrator_ramps_at_the_dac_current_over_c1():
+    time = numpy.arange(0, 40e-9, 10e-12)
+    current = numpy.where(time > 2e-9, 20e-6, 0.0)
+    x1 = first_integrator(LOOP, time, current)
+    slope = numpy.polyfit(time[time > 20e-9], x1[time > 20e-9], 1)[0]
+    # the summing node sits at the slope over the gain-bandwidth, and R_in takes that much
+    bandwidth = 2 * math.pi * 1250 * 100e3
+    assert slope == pytest.approx(20e-6 / 4e-12 / (1 + 1 / (20e3 * 4e-12 * bandwidth)), rel=0.002)
+    # the one-pole OTA lags by its slope over the gain-bandwidth
+    lag = slope * (time[-1] - 2e-9) - x1[-1]
+    assert lag == pytest.approx(slope / bandwidth, rel=0.1)
+
+
+def test_spike_and_lasting_step_are_found():
+    time, x1, shape = step_run()
+    found = spike_fit(time, x1, shape, LOOP)
+    # 1 mV after a whole edge is the slope change, 4 I1 / C1, for 0.1 ns
+    assert found["dac1_shift"] == pytest.approx(1e-3 * 4e-12 / (4 * 10e-6), rel=0.1)
+    after = numpy.linspace(0, 10e-9, 10001)
+    peak = 2 * 0.02 * numpy.max(numpy.exp(-after / 1.5e-9) - numpy.exp(-after / 0.3e-9))
+    assert found["spike_peak"] == pytest.approx(peak + 1e-3, rel=0.05)
+    assert found["spike_residual"] < 0.02 * found["spike_peak"]
+
+
+def test_lasting_step_keeps_its_sign():
+    time, x1, shape = step_run(lasting=-1e-3)
+    assert spike_fit(time, x1, shape, LOOP)["dac1_shift"] == pytest.approx(-1e-10, rel=0.1)
+
+
+def test_step_run_with_one_edge_fails():
+    time, x1, shape = step_run()
+    with pytest.raises(Failed, match="twice"):
+        spike_fit(time, x1, numpy.minimum(shape, shape[0]) * 0 + numpy.where(time > 2e-9, -1.0, 1.0), LOOP)
+
+
+def test_step_run_that_fits_no_exponentials_fails():
+    time, x1, shape = step_run()
+    noisy = x1 + 0.05 * numpy.random.default_rng(3).standard_normal(len(time))
+    with pytest.raises(Failed, match="exponentials"):
+        spike_fit(time, noisy, shape, LOOP)

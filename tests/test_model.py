@@ -65,14 +65,6 @@ def test_offset_moves_the_mean(tmp_path, image):
     assert bits.mean() == pytest.approx(0.05, abs=0.01)
 
 
-def test_states_are_written_through_each_period(tmp_path, image):
-    _, states = model.run_model(tmp_path, image, NOMINAL, "states", level=0.1, record=64, settle=64,
-                                noise=False, jitter=False, states=True)
-    assert states.shape == (64 * model.STATE_CUTS, 2)
-    phases = states[:, 1].reshape(-1, model.STATE_CUTS).std(axis=0)
-    assert phases.max() > 1.5 * phases.min()
-
-
 def test_missing_parameter_stops_the_model(tmp_path, image):
     broken = tmp_path / "broken.txt"
     broken.write_text("\n".join(line for line in NOMINAL.read_text().splitlines() if not line.startswith("r_z")))
@@ -101,19 +93,41 @@ def test_range_without_two_clear_levels_fails():
         model.dynamic_range((-80, -70, -10), (-10.0, 2.0, 60.0))
 
 
-def test_agreement_is_the_x2_gap():
-    rng = numpy.random.default_rng(1)
-    transistors = numpy.column_stack([rng.standard_normal(2048), 2 * rng.standard_normal(2048)])
-    error, found, reference = model.agreement(transistors * [3.0, 1.1], transistors)
-    assert error == pytest.approx(10.0, rel=1e-9)
-    error, _, _ = model.agreement(transistors * [1.0, 0.8], transistors)
-    assert error == pytest.approx(20.0, rel=1e-9)
+# ----------------------------------------------------------------------------
+# Delay path
+# ----------------------------------------------------------------------------
+
+def sloped_delays(values):
+    """A delay table that falls 2 ps a decade on the positive side and 3 ps on the negative."""
+    rows = []
+    for magnitude in (1e-5, 1e-4, 1e-3, 1e-2, 1e-1):
+        rows.append((-magnitude, 8.2e-9 - 3e-12 * math.log10(magnitude / 1e-5)))
+        rows.append((magnitude, 8.1e-9 - 2e-12 * math.log10(magnitude / 1e-5)))
+    values["delay"] = sorted(rows)
+    return values
 
 
-def test_agreement_with_still_transistors_fails():
-    still = numpy.zeros((64, 2))
+def test_model_delay_follows_its_table_on_each_side(tmp_path):
+    parameters = tmp_path / "sloped.txt"
+    model.write_parameters(parameters, sloped_delays(nominal_values()))
+    inputs = [1e-5, 3e-4, 0.1, -1e-5, -3e-4, -0.1]
+    delays = model.model_delays(tmp_path, parameters, inputs)
+    expected = [8.1e-9, 8.1e-9 - 2e-12 * math.log10(30), 8.092e-9,
+                8.2e-9, 8.2e-9 - 3e-12 * math.log10(30), 8.188e-9]
+    assert delays == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_delay_error_is_the_worst_gap():
+    points = [(-1e-3, 8.20e-9, 0, 0), (1e-3, 8.10e-9, 0, 0)]
+    assert model.delay_error(points, [8.21e-9, 8.10e-9]) == pytest.approx(10e-12)
+    assert model.delay_error(points, [8.20e-9, 8.07e-9]) == pytest.approx(30e-12)
     with pytest.raises(model.Failed):
-        model.agreement(still + 1.0, still)
+        model.delay_error(points, [8.2e-9])
+
+
+def test_model_delay_needs_inputs(tmp_path):
+    with pytest.raises(model.Failed):
+        model.model_delays(tmp_path, NOMINAL, [])
 
 
 # ----------------------------------------------------------------------------
@@ -137,9 +151,12 @@ def test_parameter_file_refuses_gaps(tmp_path, name, value):
         model.write_parameters(tmp_path / "gap.txt", values)
 
 
-def test_transistor_deck_holds_the_agreement_input():
+def test_transistor_deck_holds_the_agreement_tone():
     deck = model.transistor_deck("/some/header.spice", "/some/cells.spice")
-    assert ".param vin_frac = 0.25" in deck
+    assert "Vip    ip    0     SIN(0.6  0.1 250000)" in deck
+    assert "Vin    in    0     SIN(0.6 -0.1 250000)" in deck
+    assert ".param settle   = 64" in deck and ".param record   = 192" in deck
     assert ".include /some/header.spice" in deck
     assert f".include {ROOT}/spice/alfdelta.spice" in deck
-    assert "wrdata states.txt x1 x2" in deck
+    assert "wrdata states.txt x1 x2 v(dout) v(clk)" in deck
+    assert "wrdata hidden.txt vs vc" in deck

@@ -66,16 +66,20 @@ def write_model_corner(folder, seed):
 
 
 def write_curve(folder, base):
-    """A delay curve log with ngspice chatter around every point, delay rising 1 ps a decade below 100 mV."""
-    folder.mkdir(parents=True)
+    """The model_delay bench's curve log, with ngspice chatter around every point, and the model's
+    delays 1 ps above, the delay rising 1 ps a decade below 100 mV."""
+    (folder / "curve").mkdir(parents=True)
     lines = ["Circuit: alfdelta quantizer delay curve", "Doing analysis at TEMP = 27.000000"]
+    modelled = []
     for magnitude in sorted(FITTED + BETWEEN):
         for sign in (1, -1):
             delay = base - 1e-12 * math.log10(magnitude / 0.1) + (2e-12 if sign < 0 else 0)
-            lines.append(f"curve_point {sign * magnitude:.6g} {delay:.6e} 1.2e-10 1.98e-05")
+            lines.append(f"curve_point {sign * magnitude:.6g} {delay:.6e} 1.2e-10 1.98e-05 {delay - 40e-12:.6e}")
             lines.append("Reference value :  0.00000e+00")
+            modelled.append(f"{sign * magnitude:.9e} {(delay + 1e-12) * 1e9:.6f}")
     lines.append("curve_trips -0.00205 -0.00207")
-    (folder / "curve.log").write_text("\n".join(lines) + "\n")
+    (folder / "curve" / "curve.log").write_text("\n".join(lines) + "\n")
+    (folder / "delay_model.txt").write_text("\n".join(modelled) + "\n")
 
 
 def write_sample(folder, untrimmed, after):
@@ -259,21 +263,29 @@ def test_printed_figure_from_other_bits_fails(run, tmp_path):
         plots.level_data(copy)
 
 
-def test_delay_curve_and_table(run):
+def test_delay_curve_and_model(run):
     folder, known = run
     found = plots.delay_data(folder, ["tt", "ff_cold"])
     assert list(found) == ["tt", "ff_cold"]
-    points, table = found["ff_cold"]
-    assert len(points) == 2 * (len(FITTED) + len(BETWEEN))
-    assert [abs(value) for value, _ in table] == sorted(FITTED, reverse=True) + sorted(FITTED)
-    assert dict(table)[0.1] == pytest.approx(known["delay"]["ff_cold"])
-    assert dict(table)[-1e-5] == pytest.approx(known["delay"]["ff_cold"] + 6e-12)
+    points, modelled = found["ff_cold"]
+    assert len(points) == len(modelled) == 2 * (len(FITTED) + len(BETWEEN))
+    assert dict(modelled)[0.1] == pytest.approx(known["delay"]["ff_cold"] + 1e-12)
+    assert dict(modelled)[-1e-5] == pytest.approx(known["delay"]["ff_cold"] + 7e-12)
+    assert dict((point[0], point[1]) for point in points)[0.1] == pytest.approx(known["delay"]["ff_cold"])
+
+
+def test_model_delays_short_of_the_curve_fail(run, tmp_path):
+    write_curve(tmp_path / "spec" / "model_delay" / "tt", 8e-9)
+    model = tmp_path / "spec" / "model_delay" / "tt" / "delay_model.txt"
+    model.write_text("\n".join(model.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(Failed, match="delay_model"):
+        plots.delay_data(tmp_path, ["tt"])
 
 
 def test_delay_curve_without_a_point_fails(run, tmp_path):
     folder, _ = run
     write_curve(tmp_path / "spec" / "model_delay" / "tt", 8e-9)
-    log = tmp_path / "spec" / "model_delay" / "tt" / "curve.log"
+    log = tmp_path / "spec" / "model_delay" / "tt" / "curve" / "curve.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("curve_point 0.003 ")))
     with pytest.raises(Failed):
         plots.delay_data(tmp_path, ["tt"])

@@ -10,19 +10,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from quantizer_curve import (BETWEEN, FITTED, Failed, edges, interpolate, model_error,  # noqa: E402
-                             points, table, trips)
+from quantizer_curve import BETWEEN, FITTED, Failed, edges, points, table, trips  # noqa: E402
 
 MAGNITUDES = sorted(FITTED + BETWEEN)
 
 
-def log_of(curve, magnitudes=MAGNITUDES, rise=80e-12, fall=60e-12):
-    """An ngspice log with one curve point at each input of both sides."""
+def log_of(curve, magnitudes=MAGNITUDES, rise=80e-12, fall=60e-12, tail=40e-12):
+    """An ngspice log with one curve point at each input of both sides, the midpoint a tail ahead of the charge."""
     lines = ["Circuit: alfdelta quantizer delay curve", "some other output = 1"]
     for sign, width in ((1, rise), (-1, fall)):
         for magnitude in magnitudes:
-            lines.append(f"curve_point {sign * magnitude:.6g} {curve(sign * magnitude):.6g} {width:.6g} "
-                         f"{sign * 4e-5:.6g}")
+            delay = curve(sign * magnitude)
+            lines.append(f"curve_point {sign * magnitude:.6g} {delay:.6g} {width:.6g} "
+                         f"{sign * 4e-5:.6g} {delay - tail:.6g}")
     lines.append("curve_trips -0.00218 -0.00194")
     return "\n".join(lines) + "\n"
 
@@ -54,29 +54,17 @@ def test_edges_are_ramps_of_the_ten_to_ninety_time():
     assert fall == pytest.approx(50e-12)
 
 
-def test_log_linear_curve_has_no_error_between_points():
+def test_table_takes_the_charge_delay_of_the_fitted_inputs():
     found = points(log_of(sloped), MAGNITUDES)
-    assert model_error(found) == pytest.approx(0, abs=1e-13)
     fitted = table(found, FITTED)
-    assert interpolate(fitted, 3e-3) == pytest.approx(sloped(3e-3), rel=1e-9)
-    assert interpolate(fitted, -3e-3) == pytest.approx(sloped(-3e-3), rel=1e-9)
+    assert [value for value, _ in fitted] == pytest.approx(sorted([-m for m in FITTED] + list(FITTED)))
+    assert dict(fitted)[1e-3] == pytest.approx(sloped(1e-3))
+    assert dict(fitted)[-1e-3] - dict(fitted)[1e-3] == pytest.approx(-6e-12, rel=1e-6)
+    assert found[0][4] == pytest.approx(found[0][1] - 40e-12)
 
 
-def test_sides_keep_their_own_tables():
-    fitted = table(points(log_of(sloped), MAGNITUDES), FITTED)
-    assert interpolate(fitted, 1e-3) - interpolate(fitted, -1e-3) == pytest.approx(6e-12, rel=1e-6)
-
-
-def test_bump_between_points_is_the_error():
-    def bumped(value):
-        return flat(value) + (25e-12 if math.isclose(abs(value), 3e-3) else 0)
-    assert model_error(points(log_of(bumped), MAGNITUDES)) == pytest.approx(25e-12, rel=1e-6)
-
-
-def test_table_is_held_beyond_its_ends():
-    fitted = table(points(log_of(sloped), MAGNITUDES), FITTED)
-    assert interpolate(fitted, 1.0) == pytest.approx(sloped(0.1), rel=1e-9)
-    assert interpolate(fitted, 1e-7) == pytest.approx(sloped(1e-5), rel=1e-9)
+def test_fitted_run_adds_one_point_between():
+    assert sorted(FITTED + BETWEEN[:1]) == [1e-5, 3e-5, 1e-4, 1e-3, 1e-2, 1e-1]
 
 
 # ----------------------------------------------------------------------------
@@ -97,6 +85,11 @@ def test_garbled_point_fails():
 def test_delay_without_a_dac_edge_fails():
     with pytest.raises(Failed):
         points(log_of(lambda value: 1e-9), MAGNITUDES)
+
+
+def test_charge_far_from_the_midpoint_fails():
+    with pytest.raises(Failed, match="charge"):
+        points(log_of(flat, tail=1e-9), MAGNITUDES)
 
 
 def test_missing_trips_fail():

@@ -22,7 +22,8 @@ BOLTZMANN = 1.380649e-23
 GM_POINTS = 41
 GM_SPAN_V = 0.2
 STEP_AT   = 2e-9
-STEP_END  = 18e-9
+STEP_BACK = 11e-9
+STEP_END  = 20e-9
 
 # 0 V sources inserted on one pin of an instance: file, instance, pin index,
 # the net the pin must be on, and the source's name
@@ -64,6 +65,7 @@ SANITY = {
     "c_x2":         (1e-15,   10e-12),
     "noise_v":      (1e-9,    20e-6),
     "x1_peak_step": (0.1e-3,  1.0),
+    "dac1_shift":   (-1e-9,   1e-9),
 }
 
 
@@ -287,6 +289,86 @@ def peak(time, signal, at_time, end):
     return after[numpy.argmax(numpy.abs(after))]
 
 
+def first_integrator(values, time, current):
+    """x1 of the model's first integrator from rest, driven by a DAC1 current change.
+
+    The one-pole OTA and the summing node as the model holds them, advanced
+    exactly over each step of the transient with the current held at the
+    step's middle. Used only to find what the transistors do beyond it.
+    """
+    wp = 2 * math.pi * values["ota_pole_hz"]
+    total = values["c1"] + values["c_sum"]
+    matrix = numpy.array([[-(1 / values["r_in"] + values["c1"] * values["ota_gain"] * wp) / total,
+                           values["c1"] * wp / total],
+                          [wp * values["ota_gain"], -wp]])
+    roots, vectors = numpy.linalg.eig(matrix)
+    inverse = numpy.linalg.inv(vectors)
+    state = numpy.zeros(2)
+    x1 = numpy.zeros(len(time))
+    for n in range(1, len(time)):
+        h = time[n] - time[n - 1]
+        drive = numpy.array([(current[n] + current[n - 1]) / 2 / total, 0.0])
+        growth = numpy.expm1(roots * h) / roots
+        modal = numpy.exp(roots * h) * (inverse @ state) + growth * (inverse @ drive)
+        state = numpy.real(vectors @ modal)
+        x1[n] = state[1]
+    return x1
+
+
+SPIKE_TAUS = numpy.geomspace(0.05e-9, 8e-9, 16)     # s, a factor of 1.4 apart
+
+
+def spike_fit(time, x1, shape, values):
+    """The first integrator's transient after a DAC edge beyond the model's one pole.
+
+    shape is the DAC1 state, -1 to +1, through a falling and a rising edge.
+    Each edge adds to x1, per unit of the state's change, three decaying
+    exponentials and a lasting step. The exponentials carry the dip of the
+    OTA output while its second stage takes the DAC current through C1, and
+    the slower settling after it. The step is the charge that the summing
+    node's excursion loses through R_in, which the model takes as a delay of
+    DAC1. The time constants are searched on a grid and the amplitudes
+    fitted for each choice.
+    """
+    response = x1 - x1[0] - first_integrator(values, time, 2 * values["i1"] * (shape - shape[0]))
+    crossings = numpy.flatnonzero(numpy.diff(numpy.sign(shape)) != 0)
+    if len(crossings) != 2:
+        raise Failed(f"the step run's DAC state crosses zero {len(crossings)} times, not twice")
+    edges = [time[k] + (time[k + 1] - time[k]) * shape[k] / (shape[k] - shape[k + 1]) for k in crossings]
+    changes = [2 * numpy.sign(shape[k + 1] - shape[k]) for k in crossings]
+    used = time > edges[0]
+    after = [numpy.clip(time[used] - edge, 0, None) for edge in edges]
+    started = [(time[used] > edge).astype(float) for edge in edges]
+    target = response[used]
+
+    def column(tau):
+        return sum(change * numpy.exp(-lag / tau) * on for change, lag, on in zip(changes, after, started))
+
+    lasting = sum(change * on for change, on in zip(changes, started))
+    columns = {tau: column(tau) for tau in SPIKE_TAUS}
+    best = None
+    for i, first in enumerate(SPIKE_TAUS):
+        for j in range(i + 2, len(SPIKE_TAUS)):
+            for k in range(j + 2, len(SPIKE_TAUS)):
+                taus = (first, SPIKE_TAUS[j], SPIKE_TAUS[k])
+                matrix = numpy.column_stack([columns[tau] for tau in taus] + [lasting])
+                coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+                error = numpy.sum((matrix @ coefficients - target) ** 2)
+                if best is None or error < best[0]:
+                    best = (error, taus, coefficients)
+    error, taus, coefficients = best
+    peak = numpy.abs(target).max()
+    residual = math.sqrt(error / len(target))
+    if residual > 0.1 * peak:
+        raise Failed(f"the DAC edge transient fits three exponentials only to {residual * 1e3:.3g} mV")
+    found = {"dac1_shift": coefficients[3] * values["c1"] / (2 * abs(values["i1"])),
+             "spike_residual": residual, "spike_peak": peak}
+    for index, (tau, amplitude) in enumerate(zip(taus, coefficients[:3]), 1):
+        found[f"spike_tau{index}"] = tau
+        found[f"spike_amp{index}"] = amplitude
+    return found
+
+
 def sane(found):
     for name, (low, high) in SANITY.items():
         if not low <= found[name] <= high:
@@ -368,9 +450,12 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
                      f"outside R_in's {thermal:.4g} and noise_v")
     found["noise_additive_v"] = additive
 
-    # summing nodes after the step
-    time, step = read_pairs(folder / "step.txt", 1)
+    # first integrator after the DAC edges
+    time, step = read_pairs(folder / "step.txt", 3)
     found["x1_peak_step"] = peak(time, step[:, 0], STEP_AT, STEP_END)
+    current = step[:, 2]
+    high, low = current[time < STEP_AT * 0.95].mean(), current[(time > STEP_BACK - 3e-9) & (time < STEP_BACK)].mean()
+    found.update(spike_fit(time, step[:, 1], 2 * (current - low) / (high - low) - 1, found))
 
     sane(found)
     return found

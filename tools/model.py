@@ -18,12 +18,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks                        # noqa: E402
 import calibration                   # noqa: E402
 import quantizer_curve               # noqa: E402
+import replay                        # noqa: E402
 from bitstream import BadRecord      # noqa: E402
 from spectrum import sndr            # noqa: E402
 
 ROOT        = Path(__file__).resolve().parents[1]
 MODEL       = ROOT / "model" / "alfdelta_model.sv"
 TONE_BENCH  = ROOT / "benches" / "model_tb.sv"
+DELAY_BENCH = ROOT / "benches" / "delay_tb.sv"
 CAL_BENCH   = [ROOT / "rtl" / "cal.sv", ROOT / "benches" / "calibration_tb.sv"]
 FULL_SCALE  = 0.4           # V, differential peak
 JITTER_RMS  = 5e-12         # s, the clock's, on each edge
@@ -45,17 +47,21 @@ LEVELS      = (-80, -70, -60, -50, -40, -30, -20)
 LINEAR_DBFS = -20
 CLEAR_DB    = 6
 
-# The agreement run: a DC input of a quarter of full scale, whose bit
-# pattern is neither idle nor near overload, over the records of the
-# dc_mean testbench
-AGREEMENT_FRACTION = 0.25
-AGREEMENT_SETTLE   = 128
+# The agreement run: the dc_mean testbench's circuit and clock with a
+# -6 dBFS tone of one period over its record, replayed on the model from
+# the transistors' states every few cycles
+AGREEMENT_SETTLE   = 64
 AGREEMENT_RECORD   = 256
-STATE_CUTS         = 8
+AGREEMENT_EVERY    = 8
+AGREEMENT_AMPLITUDE = 0.2   # V differential
+# At the sign-off's 1e-3 the transistors' own x1 wanders by about 0.7 mV
+# rms a period against a record at 2e-4 of the same circuit.
+AGREEMENT_RELTOL   = 2e-4
 DC_MEAN            = ROOT / "benches" / "dc_mean.sp"
 
 SCALARS     = ("r_in", "c1", "c_sum", "ota_gain", "ota_pole_hz", "i1", "g_out", "r_z", "c2", "c_x2", "i2",
-               "q_trip", "dac_rise", "dac_fall", "offset", "noise_v", "gain_noise", "jitter_rms")
+               "q_trip", "dac_rise", "dac_fall", "offset", "noise_v", "gain_noise", "jitter_rms",
+               "dac1_shift", "spike_tau1", "spike_amp1", "spike_tau2", "spike_amp2", "spike_tau3", "spike_amp3")
 TABLES      = ("gm", "delay", "trim")
 
 
@@ -67,13 +73,14 @@ class Failed(Exception):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def parameters(folder, header, netlist, search=True, balances=None):
+def parameters(folder, header, netlist, search=True, balances=None, between=False):
     """Every model parameter from block runs at this corner and sample.
 
     The loop's blocks come from blocks.extract, the quantizer from its delay
     curve, and the offset and trim shifts from the DC balances of the
     calibration testbench. The quantizer's trip search is left out where only
-    inputs far from the trip point matter.
+    inputs far from the trip point matter. With between, the curve also
+    holds the points between the fitted ones, which the delay check needs.
     """
     (folder / "blocks").mkdir(parents=True, exist_ok=True)
     (folder / "offset").mkdir(parents=True, exist_ok=True)
@@ -87,7 +94,7 @@ def parameters(folder, header, netlist, search=True, balances=None):
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         block_run = pool.submit(blocks.extract, folder / "blocks", header, netlist)
-        curve_run = pool.submit(quantizer_curve.measure, folder / "curve", header, netlist, search)
+        curve_run = pool.submit(quantizer_curve.measure, folder / "curve", header, netlist, search, between)
         balance_run = pool.submit(offset_balances)
     values = dict(block_run.result())
     curve = curve_run.result()
@@ -100,7 +107,7 @@ def parameters(folder, header, netlist, search=True, balances=None):
     values["gain_noise"] = values["dac1_noise_rel"]
 
     values.update(q_trip=curve["q_trip"], dac_rise=curve["dac_rise"], dac_fall=curve["dac_fall"],
-                  delay=curve["delay"])
+                  delay=curve["delay"], curve_points=curve["points"])
 
     offset, trim = calibration.offset_and_trim(*balances)
     values.update(offset=float(offset), trim=[(code, float(shift)) for code, shift in enumerate(trim)])
@@ -143,10 +150,9 @@ def compile_model(folder, bench=(TONE_BENCH,), name="model"):
 
 
 def run_model(folder, image, parameter_file, name, amplitude=0.0, level=0.0, tone_bin=0,
-              record=LEVEL_RECORD, settle=SETTLE, noise=True, jitter=True, states=False, seed=SEED):
-    """Bits (+1 or -1) of one model run, and its x1 and x2 samples when asked."""
+              record=LEVEL_RECORD, settle=SETTLE, noise=True, jitter=True, seed=SEED):
+    """Bits (+1 or -1) of one model run."""
     bits_path = folder / f"{name}.bits"
-    states_path = folder / f"{name}.states"
     arguments = ["vvp", "-n", str(image), f"+model={parameter_file}", f"+bits={bits_path}",
                  f"+record={record}", f"+settle={settle}", f"+bin={tone_bin}", f"+amplitude={amplitude:.9g}",
                  f"+dc={level:.9g}", f"+seed={seed}"]
@@ -154,8 +160,6 @@ def run_model(folder, image, parameter_file, name, amplitude=0.0, level=0.0, ton
         arguments.append("+no_noise")
     if not jitter:
         arguments.append("+no_jitter")
-    if states:
-        arguments.append(f"+states={states_path}")
     done = subprocess.run(arguments, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr or "ERROR" in done.stdout + done.stderr:
@@ -163,13 +167,7 @@ def run_model(folder, image, parameter_file, name, amplitude=0.0, level=0.0, ton
     text = bits_path.read_text().split() if bits_path.is_file() else []
     if len(text) != record or any(bit not in ("0", "1") for bit in text):
         raise Failed(f"model run {name} wrote {len(text)} bits, not {record} of 0 or 1")
-    bits = numpy.where(numpy.array(text) == "1", 1.0, -1.0)
-    if not states:
-        return bits
-    table = numpy.loadtxt(states_path, ndmin=2)
-    if table.shape[1] != 2 or not numpy.all(numpy.isfinite(table)):
-        raise Failed(f"model run {name} wrote unreadable states")
-    return bits, table
+    return numpy.where(numpy.array(text) == "1", 1.0, -1.0)
 
 
 def tone_sndr(bits, tone_bin):
@@ -197,23 +195,30 @@ def dynamic_range(levels, ratios):
 # ----------------------------------------------------------------------------
 
 def transistor_deck(header, netlist):
-    """The dc_mean testbench at the agreement input, saving both integrator outputs."""
+    """The dc_mean testbench with the agreement tone, saving what the replay needs."""
     lines = DC_MEAN.read_text().splitlines()
+    frequency = 1 / (AGREEMENT_RECORD / 64e6)
     circuit = []
+    found = set()
     for line in lines[1:]:
         if line.startswith(".save"):
             break
-        if line.startswith(".param vin_frac"):
-            line = f".param vin_frac = {AGREEMENT_FRACTION}"
+        if line.startswith(".param record"):
+            line = f".param record   = {AGREEMENT_RECORD - AGREEMENT_SETTLE}"
         elif line.startswith(".param settle"):
             line = f".param settle   = {AGREEMENT_SETTLE}"
-        elif line.startswith(".param record"):
-            line = f".param record   = {AGREEMENT_RECORD}"
+        elif line.startswith("Vip "):
+            line = f"Vip    ip    0     SIN(0.6  {AGREEMENT_AMPLITUDE / 2} {frequency:.6g})"
+        elif line.startswith("Vin "):
+            line = f"Vin    in    0     SIN(0.6 -{AGREEMENT_AMPLITUDE / 2} {frequency:.6g})"
         elif line.startswith(".include ../"):
             line = f".include {ROOT}/" + line[len(".include ../"):]
+        found.add(line.split()[0] if line.split() else "")
         circuit.append(line)
     else:
         raise Failed(f"{DC_MEAN.name} has no .save line")
+    if not {"Vip", "Vin"} <= found:
+        raise Failed(f"{DC_MEAN.name} has no input sources Vip and Vin to set")
     tran = next((line for line in lines if line.startswith(".tran")), None)
     if tran is None:
         raise Failed(f"{DC_MEAN.name} has no .tran line")
@@ -222,78 +227,112 @@ def transistor_deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         *circuit,
-        ".save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
+        ".save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn)"
+        " v(xdut.xgmc.capp) v(xdut.xgmc.capn)",
+        f".option reltol={AGREEMENT_RELTOL}",
         tran,
         ".control",
         "set num_threads=1",
         "run",
         "let x1 = v(xdut.x1p) - v(xdut.x1n)",
         "let x2 = v(xdut.x2p) - v(xdut.x2n)",
-        "wrdata states.txt x1 x2",
+        "let vs = v(xdut.sump) - v(xdut.sumn)",
+        "let vc = v(xdut.xgmc.capp) - v(xdut.xgmc.capn)",
+        "wrdata states.txt x1 x2 v(dout) v(clk)",
+        "wrdata hidden.txt vs vc",
         ".endc",
         ".end",
         "",
     ])
 
 
-def transistor_states(folder, header, netlist):
-    """x1 and x2 of the transistor modulator on a uniform grid over the record."""
+def transistor_record(folder, header, netlist):
+    """The transistor modulator's record for the replay."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "agreement.sp").write_text(transistor_deck(header, netlist))
-    (folder / "states.txt").unlink(missing_ok=True)
+    for name in ("states.txt", "hidden.txt"):
+        (folder / name).unlink(missing_ok=True)
     with open(folder / "agreement.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "agreement.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "agreement.log").read_text(errors="replace")
     if done.returncode or (found := calibration.FAILURES.search(text)):
         reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
         raise Failed(f"ngspice: {reason}; see {folder / 'agreement.log'}")
-    table = numpy.loadtxt(folder / "states.txt", ndmin=2)
-    if table.shape[1] != 4 or not numpy.all(numpy.isfinite(table)):
-        raise Failed("states.txt: expected four finite columns")
-    period = 64e6 ** -1
-    start = AGREEMENT_SETTLE * period
-    grid = start + numpy.arange(AGREEMENT_RECORD * STATE_CUTS) * period / STATE_CUTS
-    if table[-1, 0] < grid[-1]:
-        raise Failed(f"the transistor run ends at {table[-1, 0] * 1e6:.4g} us, before its record")
-    return numpy.column_stack([numpy.interp(grid, table[:, 0], table[:, 1]),
-                               numpy.interp(grid, table[:, 0], table[:, 3])])
-
-
-def spread(states):
-    """rms of x1 and x2 about their means, V."""
-    return numpy.std(states[:, 0]), numpy.std(states[:, 1])
-
-
-def agreement(model_states, transistor_states):
-    """Relative gap, in %, of the rms of x2 between model and transistors.
-
-    x2 carries the direct path (I2 R_z) and the gm-C stage, which a wrong loop
-    filter moves. x1 is printed only: the transistors' x1 holds a spike at
-    every DAC edge, coupled from the summing node through C1, which the
-    model's OTA does not make.
-    """
-    model, transistors = spread(model_states), spread(transistor_states)
-    if min(transistors) <= 0:
-        raise Failed("the transistor run's integrators did not move")
-    return abs(model[1] / transistors[1] - 1) * 100, model, transistors
+    return replay.read_record(folder / "states.txt", folder / "hidden.txt")
 
 
 def agreement_figures(folder, header, netlist):
+    """The model replayed on the transistors' decisions, x1 and x2 against theirs at each sampling edge.
+
+    The model restarts from the transistors' states every AGREEMENT_EVERY
+    cycles, so each compared sample is its own prediction over one to that
+    many cycles, and the loop's drift between restarts is the model's.
+    """
     values = parameters(folder, header, netlist)
     parameter_file = folder / "model.txt"
     write_parameters(parameter_file, values)
-    image = compile_model(folder)
-    _, model_states = run_model(folder, image, parameter_file, "agreement", level=AGREEMENT_FRACTION * FULL_SCALE,
-                                record=AGREEMENT_RECORD, settle=AGREEMENT_SETTLE, noise=False, jitter=False,
-                                states=True)
-    measured = transistor_states(folder / "transistors", header, netlist)
-    error, model, transistors = agreement(model_states, measured)
+    record = transistor_record(folder / "transistors", header, netlist)
+    edges, decisions = replay.decisions_at(record)
+    cycles = AGREEMENT_RECORD - AGREEMENT_SETTLE - 2
+    if len(decisions) < AGREEMENT_SETTLE + cycles + 1:
+        raise Failed(f"the transistor record holds {len(decisions)} decisions, too few for the replay")
+    compared = edges[AGREEMENT_SETTLE + 1:AGREEMENT_SETTLE + cycles + 1]
+    x1, x2 = replay.at(record, "x1", compared), replay.at(record, "x2", compared)
+    model_x1, model_x2 = replay.replay(folder, replay.compile_bench(folder), parameter_file, record, edges, decisions,
+                                       AGREEMENT_SETTLE, cycles, AGREEMENT_EVERY, AGREEMENT_AMPLITUDE,
+                                       tone_bin=1, tone_record=AGREEMENT_RECORD)
     return {
-        "x2_rms_error_pct":     error,
-        "x1_rms_model_mv":      model[0] * 1e3,
-        "x1_rms_transistor_mv": transistors[0] * 1e3,
-        "x2_rms_model_mv":      model[1] * 1e3,
-        "x2_rms_transistor_mv": transistors[1] * 1e3,
+        "x1_error_pct": replay.trajectory_error(model_x1, x1),
+        "x2_error_pct": replay.trajectory_error(model_x2, x2),
+        "x1_rms_mv":    numpy.std(x1) * 1e3,
+        "x2_rms_mv":    numpy.std(x2) * 1e3,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Delay path of the model
+# ----------------------------------------------------------------------------
+
+def model_delays(folder, parameter_file, inputs):
+    """The model's delay, sampling edge to DAC midpoint, for x2 held at each input past its trip point."""
+    image = compile_model(folder, (DELAY_BENCH,), "delay")
+    listed = folder / "delay_inputs.txt"
+    listed.write_text("\n".join(f"{value:.9g}" for value in inputs) + "\n")
+    delays = folder / "delay_model.txt"
+    delays.unlink(missing_ok=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+model={parameter_file}", f"+points={listed}",
+                           f"+delays={delays}", "+no_noise", "+no_jitter"], capture_output=True, text=True)
+    (folder / "delay.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout + done.stderr or "ERROR" in done.stdout + done.stderr:
+        raise Failed(f"model delay run failed; see {folder / 'delay.log'}")
+    table = numpy.loadtxt(delays, ndmin=2) if delays.is_file() else numpy.zeros((0, 2))
+    if table.shape != (len(inputs), 2) or not numpy.allclose(table[:, 0], inputs, rtol=1e-6, atol=0):
+        raise Failed(f"the model delay run gave {len(table)} delays for {len(inputs)} inputs")
+    return table[:, 1] * 1e-9
+
+
+def delay_error(points, delays):
+    """Worst gap between the model's delays and the extracted quantizer's, s."""
+    measured = numpy.array([point[1] for point in points])
+    if len(measured) != len(delays) or not len(measured):
+        raise Failed("the model and the quantizer hold different points")
+    return float(numpy.abs(numpy.asarray(delays) - measured).max())
+
+
+def delay_figures(folder, header, netlist):
+    """The model's delay path against every point of the extracted curve, fitted and between."""
+    values = parameters(folder, header, netlist, between=True)
+    parameter_file = folder / "model.txt"
+    write_parameters(parameter_file, values)
+    points = values["curve_points"]
+    delays = model_delays(folder, parameter_file, [point[0] for point in points])
+    measured = [point[1] for point in points]
+    return {
+        "error_ps":     delay_error(points, delays) * 1e12,
+        "delay_min_ns": min(measured) * 1e9,
+        "delay_max_ns": max(measured) * 1e9,
+        "dac_rise_ps":  values["dac_rise"] * 1e12,
+        "dac_fall_ps":  values["dac_fall"] * 1e12,
     }
 
 
@@ -364,28 +403,32 @@ def model_figures(folder, header, netlist):
     for level, ratio in zip(LEVELS, ratios):
         figures[f"sndr_at_{-level}_dbfs_db"] = ratio
     for name in ("i1", "i2", "r_in", "c1", "ota_gain", "ota_pole_hz", "r_z", "c2", "noise_v",
-                 "gain_noise", "dac_rise", "dac_fall", "q_trip", "offset"):
+                 "gain_noise", "dac_rise", "dac_fall", "q_trip", "offset", "dac1_shift", "spike_peak"):
         figures[f"parameter_{name}"] = values[name]
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="Model parameters from block runs, and the model's figures")
-    parser.add_argument("--agreement", action="store_true", help="the model against the transistors at a DC input")
+    parser.add_argument("--agreement", action="store_true", help="the model replayed on a transistor record")
     parser.add_argument("--calibration", action="store_true", help="a mismatch sample, calibrated by the logic")
+    parser.add_argument("--delay", action="store_true", help="the model's delay path against the extracted curve")
     arguments = parser.parse_args()
     figures = model_figures
     if arguments.agreement:
         figures = agreement_figures
     elif arguments.calibration:
         figures = calibration_figures
+    elif arguments.delay:
+        figures = delay_figures
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         found = figures(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except KeyError as error:
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (Failed, blocks.Failed, calibration.Failed, quantizer_curve.Failed, OSError, ValueError) as error:
+    except (Failed, blocks.Failed, calibration.Failed, quantizer_curve.Failed, replay.Failed, OSError,
+            ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

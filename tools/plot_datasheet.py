@@ -98,7 +98,7 @@ def read_record(path, supply):
 
 
 def read_curve(path):
-    """Every curve_point of a delay curve log as (input, delay, width, swing), all inputs present."""
+    """Every curve_point of a delay curve log as (input, delay, width, swing, midpoint), all inputs present."""
     path = Path(path)
     if not path.is_file():
         raise Failed(f"{path}: no such file")
@@ -188,13 +188,28 @@ def level_data(run):
     return found
 
 
+def read_model_delays(path, points):
+    """The model's delay at each input of the curve, from the model_delay bench's run of the model."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failed(f"{path}: no such file")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise Failed(f"{path}: {error}") from None
+    inputs = [point[0] for point in points]
+    if table.shape != (len(points), 2) or not numpy.allclose(sorted(table[:, 0]), inputs, rtol=1e-6, atol=0):
+        raise Failed(f"{path}: not one delay at each of the curve's {len(points)} inputs")
+    return sorted((value, delay * 1e-9) for value, delay in table)
+
+
 def delay_data(run, corners):
-    """Per corner: the extracted curve points and the model's table of fitted points."""
+    """Per corner: the extracted curve points and the model's delays at the same inputs."""
     found = {}
     for corner in corners:
         folder = run / "spec" / "model_delay" / corner
-        points = read_curve(folder / "curve.log")
-        found[corner] = points, quantizer_curve.table(points, quantizer_curve.FITTED)
+        points = read_curve(folder / "curve" / "curve.log")
+        found[corner] = points, read_model_delays(folder / "delay_model.txt", points)
     return found
 
 
@@ -272,25 +287,24 @@ def draw_delay(found, target, source):
 
     canvas, axes = start()
     axis = axes[0]
-    overdrive = numpy.logspace(math.log10(quantizer_curve.FITTED[0]), math.log10(quantizer_curve.FITTED[-1]), 200)
     sides = ((1, "o", "-", "positive input"), (-1, "s", "--", "negative input"))
-    for colour, (corner, (points, fitted)) in zip(COLOURS, found.items()):
+    for colour, (corner, (points, modelled)) in zip(COLOURS, found.items()):
         for sign, marker, style, _ in sides:
             inputs, delays = zip(*sorted((abs(point[0]), point[1]) for point in points if point[0] * sign > 0))
             axis.semilogx(numpy.array(inputs) * 1e3, numpy.array(delays) * 1e9, marker, color=colour,
                           markerfacecolor=colour if sign > 0 else "none", markersize=4, linestyle="none")
-            table = [quantizer_curve.interpolate(fitted, sign * value) for value in overdrive]
-            axis.semilogx(overdrive * 1e3, numpy.array(table) * 1e9, style, color=colour, linewidth=0.9)
+            inputs, delays = zip(*sorted((abs(value), delay) for value, delay in modelled if value * sign > 0))
+            axis.semilogx(numpy.array(inputs) * 1e3, numpy.array(delays) * 1e9, style, color=colour, linewidth=0.9)
     handles = [Line2D([], [], color=colour, label=corner) for colour, corner in zip(COLOURS, found)]
     handles += [Line2D([], [], color="0.3", marker=marker, markerfacecolor="0.3" if sign > 0 else "none",
                        markersize=4, linestyle=style, linewidth=0.9, label=label)
                 for sign, marker, style, label in sides]
     axis.legend(handles=handles, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=len(handles), frameon=False,
-                handlelength=2.2, columnspacing=1.2, title="markers: extracted quantizer, lines: model table",
+                handlelength=2.2, columnspacing=1.2, title="markers: extracted quantizer, lines: model",
                 title_fontsize=8)
     axis.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axis.set_xlabel("Input overdrive |v| (mV)")
-    axis.set_ylabel("Clock edge to DAC midpoint (ns)")
+    axis.set_ylabel("Clock edge to DAC charge (ns)")
     finish(canvas, target, source)
 
 

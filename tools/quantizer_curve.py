@@ -4,10 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy
@@ -26,7 +24,7 @@ LARGE     = (1e-2, 3e-2, 1e-1)
 
 FAILURES  = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                        r"interrupted due to error|no such vector", re.I | re.M)
-POINT     = re.compile(r"^curve_point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+POINT     = re.compile(r"^curve_point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 TRIPS     = re.compile(r"^curve_trips\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -97,7 +95,11 @@ def simulate(folder, header, netlist, magnitudes, search=True):
 # ----------------------------------------------------------------------------
 
 def points(text, magnitudes):
-    """(input, delay, width, swing) of every flip, checked against the inputs asked for."""
+    """(input, delay, width, swing, midpoint) of every flip, checked against the inputs asked for.
+
+    delay is the DAC1 current's charge-equivalent time after the clock edge,
+    which the model takes, and midpoint its 50% crossing.
+    """
     found = []
     for match in POINT.finditer(text):
         try:
@@ -111,8 +113,11 @@ def points(text, magnitudes):
     for point in found:
         if not all(math.isfinite(value) for value in point):
             raise Failed(f"curve point {point} is not finite")
-        if not 0.3 * PERIOD < point[1] < 0.8 * PERIOD:
+        if not (0.3 * PERIOD < point[1] < 0.8 * PERIOD and 0.3 * PERIOD < point[4] < 0.8 * PERIOD):
             raise Failed(f"delay {point[1] * 1e9:.3g} ns at {point[0] * 1e3:.3g} mV, so the DAC did not follow")
+        if abs(point[1] - point[4]) > point[2] + 0.02 * PERIOD:
+            raise Failed(f"the charge of the DAC edge at {point[0] * 1e3:.3g} mV lies "
+                         f"{(point[1] - point[4]) * 1e12:.3g} ps from its midpoint")
         if not 0 < point[2] < 0.2 * PERIOD:
             raise Failed(f"DAC edge of {point[2] * 1e12:.3g} ps at {point[0] * 1e3:.3g} mV")
     return sorted(found)
@@ -143,27 +148,17 @@ def table(found, magnitudes):
     return [(point[0], point[1]) for point in sorted(keep)]
 
 
-def interpolate(table, value):
-    """The model's delay: linear in log|v| between points of the same side, held beyond the ends."""
-    side = sorted((math.log(abs(x)), y) for x, y in table if (x > 0) == (value > 0))
-    if len(side) < 2:
-        raise Failed("the delay table needs two points on each side")
-    logs = [x for x, _ in side]
-    return float(numpy.interp(math.log(abs(value)), logs, [y for _, y in side]))
+def measure(folder, header, netlist, search=True, between=False):
+    """Model parameters of the quantizer: trip point, delay table and DAC edges.
 
-
-def model_error(found):
-    """Worst gap between the table of the fitted points and the delay measured between them."""
-    fitted = table(found, FITTED)
-    between = table(found, BETWEEN)
-    if len(between) != 2 * len(BETWEEN):
-        raise Failed("the curve lacks points between the fitted ones")
-    return max(abs(interpolate(fitted, x) - y) for x, y in between)
-
-
-def measure(folder, header, netlist, search=True):
-    """Model parameters of the quantizer: trip point, delay table and DAC edges."""
-    magnitudes = sorted(FITTED[1:] + BETWEEN + FITTED[:1]) if search else LARGE
+    The fitted inputs are run in threes, so the sixth is a point between.
+    """
+    if not search:
+        magnitudes = LARGE
+    elif between:
+        magnitudes = sorted(FITTED + BETWEEN[:1]) + sorted(BETWEEN[1:])
+    else:
+        magnitudes = sorted(FITTED + BETWEEN[:1])
     text = simulate(folder, header, netlist, magnitudes, search)
     found = points(text, magnitudes)
     rising, falling = trips(text) if search else (0.0, 0.0)
@@ -175,31 +170,3 @@ def measure(folder, header, netlist, search=True):
         "delay":    table(found, FITTED if search else LARGE),
         "points":   found,
     }
-
-
-# ----------------------------------------------------------------------------
-# Command
-# ----------------------------------------------------------------------------
-
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        error = model_error(found["points"])
-    except KeyError as missing:
-        print(f"quantizer_curve: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    except (Failed, OSError, ValueError) as failure:
-        print(f"quantizer_curve: {failure}", file=sys.stderr)
-        return 1
-    delays = [point[1] for point in found["points"]]
-    print(f"error_ps = {error * 1e12:.4g}")
-    print(f"delay_min_ns = {min(delays) * 1e9:.6g}")
-    print(f"delay_max_ns = {max(delays) * 1e9:.6g}")
-    print(f"dac_rise_ps = {found['dac_rise'] * 1e12:.4g}")
-    print(f"dac_fall_ps = {found['dac_fall'] * 1e12:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,6 +1,6 @@
-blocks step testbench: summing nodes after a DAC1 step
+blocks step testbench: first integrator after both DAC edges
 * ----------------------------------------------------------------------------
-* step.sp  Summing-node excursion after a 100 ps DAC1 edge
+* step.sp  First integrator after a falling and a rising DAC edge
 * ----------------------------------------------------------------------------
 
 .param servo  = 1000
@@ -8,8 +8,7 @@ blocks step testbench: summing nodes after a DAC1 step
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/integrator1.spice
-.include $ROOT/spice/alfdelta.spice
+.include probed.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and clock
@@ -34,9 +33,10 @@ Bin    inn   0     V = 0.6 - 0.5*(0.4 + v(srv))
 * ----------------------------------------------------------------------------
 * DAC step and trim code
 * ----------------------------------------------------------------------------
-* dp falls and dn rises together over 100 ps, 2 ns into the run
-Vdp    xdut.dp 0   pwl(0 {vdd} 2n {vdd} 2.1n 0)
-Vdn    xdut.dn 0   pwl(0 0 2n 0 2.1n {vdd})
+* dp falls and dn rises together over 100 ps, 2 ns into the run, and both
+* return 9 ns later, once the first edge's transient has died out
+Vdp    xdut.dp 0   pwl(0 {vdd} 2n {vdd} 2.1n 0 11n 0 11.1n {vdd})
+Vdn    xdut.dn 0   pwl(0 0 2n 0 2.1n {vdd} 11n {vdd} 11.1n 0)
 
 Vt5    t5    0     {vdd}
 Vt4    t4    0     0
@@ -53,8 +53,8 @@ Bx2n   xdut.x2n 0  V = v(xdut.vcm2)
 
 .control
 set num_threads=1
-save xdut.sump xdut.sumn
-tran 10p 18n 0 10p
-wrdata step.txt v(xdut.sump)-v(xdut.sumn)
+save xdut.sump xdut.sumn xdut.x1p xdut.x1n v.xdut.vd1p#branch
+tran 10p 20n 0 10p
+wrdata step.txt v(xdut.sump)-v(xdut.sumn) v(xdut.x1p)-v(xdut.x1n) i(v.xdut.vd1p)
 .endc
 .end
