@@ -1,7 +1,11 @@
 * dc_mean.sp  Modulator from its operating point at a DC input
 .param vin_frac = 0
 .param tclk     = 15.625n
-.param settle   = 128
+* The loop settles from its operating point within a few tens of cycles. On
+* the 384-cycle runs of the CI run of commit 4147735, bits 64 to 320 missed
+* the input by at most 1.56% of full scale at the twelve points, as bits 128
+* to 384 did, and the two windows differed by at most two bits.
+.param settle   = 64
 .param record   = 256
 
 .include ../spice/integrator1.spice

@@ -5,17 +5,20 @@ alfdelta quantizer delay curve, control block
 
 * This control block runs on the circuit of the quantizer testbench, after
 * its own control block (which leaves trips, per, tfirst and large) or after
-* a preamble that sets them. $MAGNITUDES is a list of input magnitudes whose
-* length is a multiple of three.
+* a preamble that sets them and both. $MAGNITUDES is a list of input
+* magnitudes whose length is a multiple of three.
 
 .control
 compose magnitudes values $MAGNITUDES
 let count = length(magnitudes)
 
 * Each run flips the decision three times on one side, at samples 2, 4 and 6,
-* each after a sample 100 mV past the other side's trip point.
+* each after a sample 100 mV past the other side's trip point. With both set,
+* one run flips at every sample from 2 to 7, to one side and back at each
+* magnitude in turn, which serves inputs well past the trip point.
+let sides = 2 - both
 let side = 0
-while side < 2
+while side < sides
   let sign  = 1 - 2*side
   let trip  = trips[$&side]
   let otherside = 1 - side
@@ -27,14 +30,22 @@ while side < 2
     let va = trip + sign*magnitudes[$&first]
     let vb = trip + sign*magnitudes[$&second]
     let vc = trip + sign*magnitudes[$&third]
+    let b3 = back
+    let b5 = back
+    let b7 = back
+    if both = 1
+      let b3 = trips[$&otherside] - sign*magnitudes[$&first]
+      let b5 = trips[$&otherside] - sign*magnitudes[$&second]
+      let b7 = trips[$&otherside] - sign*magnitudes[$&third]
+    end
     alterparam d0 = $&back
     alterparam d1 = $&back
     alterparam d2 = $&va
-    alterparam d3 = $&back
+    alterparam d3 = $&b3
     alterparam d4 = $&vb
-    alterparam d5 = $&back
+    alterparam d5 = $&b5
     alterparam d6 = $&vc
-    alterparam d7 = $&back
+    alterparam d7 = $&b7
     reset
     tran 10p 130n 0 20p
     let vhalf = v(vdd)[0]/2
@@ -44,7 +55,13 @@ while side < 2
     let idac = i(vam1p) - i(vam1n)
 
     * Clock pin to DAC1 current midpoint, and the current's 10% to 90% time
-    foreach index 2 4 6
+    foreach index 2 3 4 5 6 7
+      let odd = $index - 2*floor($index/2)
+      if odd = 1
+        if both = 0
+          continue
+        end
+      end
       let edge   = tfirst + $index*per
       let before = edge + 0.3*per
       let after  = edge + 0.95*per
@@ -63,8 +80,8 @@ while side < 2
       meas tran t10 when idac=$&i10 cross=1 td=$&before > /dev/null
       meas tran t90 when idac=$&i90 cross=1 td=$&before > /dev/null
       meas tran charge integ idac from=$&before to=$&after > /dev/null
-      let slot   = first + ($index - 2)/2
-      let input  = sign*magnitudes[$&slot]
+      let slot   = first + floor(($index - 2)/2)
+      let input  = (1 - 2*odd)*sign*magnitudes[$&slot]
       let delay  = after - (charge - ibefore*(after - before))/(iafter - ibefore) - tclock
       let width  = t90 - t10
       let swing  = iafter - ibefore

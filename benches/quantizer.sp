@@ -91,10 +91,10 @@ let trips = vector(2)*0
 let side  = 0
 while side < 2
   let prior = (2*side - 1)*large
-  let low   = -80e-3
-  let high  = 80e-3
+  let low   = -10e-3
+  let high  = 10e-3
   let step  = 0
-  while step < 14
+  while step < 11
     let mid   = (low + high)/2
     let first = mid + prior
     alterparam d0 = $&first
@@ -112,6 +112,15 @@ while side < 2
     let step = step + 1
   end
   let trips[$&side] = (low + high)/2
+
+  * The extracted quantizer trips 1 mV to 2.3 mV below zero at the four corners, so
+  * a window of +-10 mV gives the old window's 10 uV in 11 trials in place of 14.
+  * A trip at the window's edge names a vector that does not exist, and the
+  * error voids the run.
+  if abs(trips[$&side]) > 9.5e-3
+    echo "error: the trip point lies at the edge of the +-10 mV search window"
+    let outside = search_window_missed_the_trip_point
+  end
   let side = side + 1
 end
 let rising  = trips[0]

@@ -10,8 +10,9 @@ The plan was reviewed twice before and during the design, each time by
 reviewers given only the requirements and the plan, who worked concrete cases
 through it. The table below keeps each finding, how it was fixed, and the
 testbench or run that shows the fix. Findings R1 to R8 came from the first
-review, S1 to S5 from the second and T1 to T3 from the review of the first
-whole modulator. The figures given for R1, R2 and R5
+review, S1 to S5 from the second, T1 to T3 from the review of the first
+whole modulator, and M1 and M4 from the review of the first release that
+ended in SIGNOFF PASS. The figures given for R1, R2 and R5
 come from `signoff sim signoff/alfdelta.toml BENCH` of the reference, ota and
 gmc testbenches at every corner, on the schematics of commit f02cbac.
 
@@ -141,15 +142,13 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - The only agreement row compares the model's delay curve with its own
        source, so a model missing R_z or the gm-C clipping still passes.
      - medium
-     - The model is held to the transistors on the rms of x2 over 256 cycles
-       at a DC input, without noise or jitter, within 10% (model description,
-       section 4). x2 carries R_z's direct path and the gm-C stage, and a
-       tenfold R_z moves the figure by about 100%. The sine record was not
-       used, because testbenches share no results and a second transistor
-       record would double the longest run of CI. The delay curve is checked
-       at inputs between its fitted points.
-     - agreement bench (model_agreement); model_delay bench at every corner
-       (model_delay); the planted R_z fault
+     - The model is held to a transistor record of its own bench by replay
+       (M1 below). The sine record was not used, because testbenches share
+       no results and a second long transistor record would double the
+       longest run of CI. The model's own delay path is checked at inputs
+       on and between its fitted points (M4 below).
+     - agreement bench (model_agreement, model_agreement_x1); model_delay
+       bench at every corner (model_delay); the planted R_z fault
    * - T1
      - Long modulator runs stop in ngspice with a time step too small, about
        one run of 400 cycles in four at tt and ss_cold, so a row can go
@@ -194,3 +193,36 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        quantizer, reference and trim testbenches gave the same figures at tt
        before and after.
      - the comparison, run once on the redraw
+   * - M1
+     - The agreement row, the rms of x2 at a DC input, passes R_z at 0.65 of
+       its value (-0.8%) while the model's SNDR falls by 6 dB.
+     - high
+     - The model is replayed on a transistor record's decisions and set to
+       its states every 8 cycles, and x1 and x2 at each sampling edge are
+       held to the transistors' at tt and ff_cold, within 4% and 14%
+       (model description, section 4). The replay found the OTA's dip after
+       each DAC edge and the DAC current's tail, which the model now carries
+       (design failures, sections 7.5 and 7.6). R_z at 0.65 and the gm-C
+       table 20% high, planted by hand in copies of commit 4147735
+       (tests/faults/model_rz_low.patch and model_gm_high.patch), each
+       failed model_agreement in ``signoff sim signoff/alfdelta.toml
+       agreement --corner tt,ff_cold``: 17.4% and 12.6%, and 53.6% and
+       28.4%, against 11.1% and 9.2% unpatched.
+     - agreement bench (model_agreement, model_agreement_x1)
+   * - M4
+     - model_delay compares a Python copy of the model's interpolation with
+       points of the same ngspice run, so the model's own delay path is never
+       run.
+     - medium
+     - The model_delay bench runs the model with x2 held at each input on
+       both sides of the trip point, fitted and between, and compares the
+       time from its sampling edge to its DAC ramp's centre with the
+       extracted quantizer's delay. Planted by hand in copies of commit
+       4147735 and run with ``signoff sim signoff/alfdelta.toml model_delay
+       --corner tt,ss_hot``: the negative side's table read without its sign
+       (tests/faults/model_delay_log_sign.patch) gave 438 ps and 539 ps, and
+       the ramp started half its length late (model_ramp_sign.patch) 75 ps
+       and 199 ps, both failing the 20 ps row. A lookup of the other side's
+       table (model_delay_sides.patch) gave 7.6 ps and 11.3 ps and passes,
+       because the two sides of the extracted curve differ by at most 17 ps.
+     - model_delay bench at every corner (model_delay)

@@ -13,50 +13,69 @@ The model (``model/alfdelta_model.sv``) is real-number SystemVerilog that Icarus
 runs. It holds the loop as five states, all differential except where a side
 is named: the summing node v_s, the first integrator's output x1, and per side
 of the second integrator the node y = x2/2 and the voltage v_c on C2 behind
-R_z. With u the input, s = ±1 the DAC state and i_trim the trim shift as an
-input voltage, the states obey the equations below.
+R_z. With u the input, s1 and s2 the states of DAC1 and DAC2 (each ramping
+between -1 and +1), and i_trim the trim shift as an input voltage, the states
+obey the equations below.
 
 .. code-block:: text
 
-   (C1 + C_s) dv_s/dt = (u - v_s)/R_in + 2 s I1 - C1 dx1/dt
+   (C1 + C_s) dv_s/dt = (u - v_s)/R_in + 2 s1 I1 - C1 dx1/dt
    dx1/dt             = 2π f_p (A v_s - x1)
-   C_x dy/dt          = g(x1) + s I2 - g_out y - (y - v_c)/R_z
+   C_x dy/dt          = g(x1 + ξ) + s2 I2 - g_out y - (y - v_c)/R_z
    C2 dv_c/dt         = (y - v_c)/R_z
 
 I1 and I2 are the DAC currents into one summing node and one x2 node, signed
 as measured (dp high draws current out of both). g(x1) is the gm-C stage's
 current into one x2 node against x1, a table from a large-signal sweep, so
 the stage's compression at the x1 extremes is carried. The OTA is one pole at
-f_p with DC gain A, which gives the first integrator its leak and its finite
-settling after each DAC edge.
+f_p with DC gain A, which gives the first integrator its leak and its lag.
+
+ξ is the OTA output's transient after a DAC edge, which one pole cannot make.
+The two-stage OTA's output takes the DAC current step through C1 for about a
+nanosecond, until its first stage catches up, so x1 dips by 40 mV to 46 mV
+and the summing node rises by as much. Each DAC edge that changes the state
+by Δs adds to ξ, from the edge's midpoint t_e on,
+
+.. code-block:: text
+
+   ξ(t) += Δs Σ_k a_k exp(-(t - t_e)/τ_k),    k = 1, 2, 3
+
+and the gm-C stage sees x1 + ξ. The summing node's excursion loses charge
+through R_in, which the model carries as a delay of DAC1 against DAC2
+(dac1_shift). The sampled x1 that the testbenches read is x1 + ξ.
 
 Both pairs of states are linear between events, so each is advanced by the
-exact solution of its 2 × 2 system with the inputs held (Sylvester's formula
-with the two real roots). An interval ends at every clock edge, at both
-corners of a DAC edge, at every noise sample, at every input update of the
-testbench and after 2 ns at most. Inside a DAC edge the intervals are a
-quarter of its length, with the DAC state taken at each one's middle, and
-g(x1) is held at the mean of its values at the interval's two ends.
+exact solution of its 2 × 2 system (Sylvester's formula with the two real
+roots), with its inputs taken as a constant, a ramp and, for the gm-C stage,
+the three exponentials of ξ through the slope of g at x1. The DAC states and
+g(x1) move linearly over an interval from their values at its ends, which is
+exact inside a DAC ramp. An interval ends at every clock edge, at both
+corners of each DAC's ramp, at the midpoint where ξ starts, at every noise
+sample and input update, and after 4 ns at most. Against intervals of
+0.25 ns, the 4 ns limit moves x2 at the sampling edges by 0.28 mV rms.
 
 2. Quantizer, clock and noise
 =============================
 
 The master samples x2 less the quantizer's trip point on the rising clock
-edge. The DAC current's midpoint follows the falling edge by the quantizer's
-delay less the clock's high time, where the delay is the extracted
-quantizer's, clock pin to DAC1 midpoint, read from a table against the input
+edge. The DAC current's charge-equivalent time follows the falling edge by
+the quantizer's delay less the clock's high time, where the delay is the
+extracted quantizer's, clock pin to DAC1, read from a table against the input
 (its own table on each side of the trip point, linear in log|v| between
-points). The DAC current then ramps linearly over the rise or fall length of
-that edge. Each clock edge carries its own white Gaussian jitter of 5 ps rms,
-and the DAC is timed from the jittered falling edge, so jitter reaches the
-feedback charge as it does in the circuit (design review S4).
+points). The charge-equivalent time is where an ideal step would deliver the
+same charge over the edge as the DAC1 current does. It lies 31 ps to 64 ps
+after the current's 50% crossing, because the current settles with a tail.
+The DAC current then ramps linearly over the rise or fall length of that edge,
+centred on that time. Each clock edge carries its own white Gaussian jitter of
+5 ps rms, and the DAC is timed from the jittered falling edge, so jitter
+reaches the feedback charge as it does in the circuit (design review S4).
 
 The input carries two noises, both estimates from ``.noise`` of the front end,
 because ngspice's devices are silent in a transient. The additive one is the
 input-referred density with the DAC1 tail's gate line held quiet. The second
 is the DAC1 tail current's own relative density, which sets full scale, so in
-band it reaches the input as a gain noise, u·δ(t). Both are white, drawn
-every 2 ns from fixed seeds.
+band it reaches the input as a gain noise, u·δ(t). Both are white, held for a
+quarter period and drawn from fixed seeds.
 
 3. Parameters
 =============
@@ -91,173 +110,219 @@ and a value that its run cannot give stops the bench. The table lists the runs.
    * - g(x1), g_out
      - DC sweep of x1 over ±200 mV with x2 held; sweep of x2
      - table of 41 points; slope against x2
+   * - a_k, τ_k, dac1_shift
+     - top cell, x2 held, DAC driven through a falling and a rising 100 ps
+       edge (``benches/blocks/step.sp``)
+     - x1 less the one-pole model's response to the run's own DAC1 current,
+       fitted by three exponentials and a lasting step a side
    * - noise
      - ``.noise`` of x1, DAC held at +1, 1 kHz to 500 kHz
      - power average; tail alone; tail gate line held quiet
    * - trip, delay table, DAC edges
      - extracted quantizer testbench, trip search and flips at ±10 uV to
        ±100 mV
-     - fitted points a decade apart; 10% to 90% of the differential DAC1
-       current over 0.8
+     - charge-equivalent time of the differential DAC1 current at inputs a
+       decade apart; its 10% to 90% time over 0.8
    * - offset, trim shifts
      - calibration testbench, DC balances of every code
      - input-referred, against the middle code
 
-The delay is read on the differential DAC1 current. Each side alone switches
-on faster than off, so a single-ended reading shows 73 ps between rising and
-falling decisions at tt, which the pair does not have (5 ps). A model with
-the single-ended delays gave 57 dB at tt against 68 dB with the differential
-ones.
+The fitted transient at tt has time constants of 0.19 ns, 0.38 ns and
+0.75 ns, peaks at 43 mV about 1 ns after the edge, and fits the run within
+2 mV rms. dac1_shift is 0.14 ns at tt and ss_hot and 0.06 ns at ff_cold.
 
 4. Agreement with the transistors
 =================================
 
-The model is held to the transistors on the rms of x2 over a run of 256 cycles
-at a DC input of a quarter of full scale, after 128 cycles of settling, with
-neither noise nor jitter in the model (row model_agreement, tt). The
-transistor run is the dc_mean testbench's circuit and clock, so it has the
-same extracted quantizer and the same solver settings. x2 carries the direct
-path I2·R_z and the gm-C stage, which a wrong loop filter moves.
+The model is held to the transistors by replay. A transistor run of the
+modulator records x1, x2, the summing node, C2's voltage and the decisions.
+The model's comparator is then replaced by those decisions, and the model,
+without noise or jitter, is driven by the same input. At every sampling edge
+the model's x1 and x2 are compared with the transistors', well away from the
+transient that follows each DAC edge. Because both integrators hold any
+error, a model left to run from one start drifts from the record by tens of
+millivolts within a hundred cycles, whatever its parameters. The model is
+therefore set to the record's states again every 8 cycles, so each compared
+sample is its prediction over one to eight cycles.
 
-The tolerance of 10% rests on runs of the model with the parameters of tt,
-outside CI. Over DC inputs from 0.23 to 0.27 of full scale and settling of
-100 to 200 cycles the rms of x2 lay between 72.3 mV and 77.2 mV, so the
-stimulus alone moves it by up to 7%. The table gives what an error of one
-parameter does to it at the agreement input.
+The rows ``model_agreement`` and ``model_agreement_x1`` hold the rms of the
+model's difference from the transistors over the rms of each state, for x2
+and x1. The transistor run is the dc_mean testbench's circuit and clock with
+a -6 dBFS tone of 250 kHz, 64 cycles of settling and 190 compared cycles, at
+reltol 2e-4. At the sign-off's 1e-3 the transistors' own x1 wanders from a
+record at 2e-4 of the same circuit by about 0.7 mV rms a period, which is
+as large as the model's error. It runs at tt and at ff_cold, where the loop's
+coefficients sit furthest from their design.
+
+The tolerances rest on runs of the replay on the agreement bench's records of
+commit 4147735 (``signoff sim signoff/alfdelta.toml agreement --corner
+tt,ff_cold``), with the model's parameters and with one of them changed by
+hand. The table gives the x2 figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Error
-     - rms of x2
-   * - R_z tenfold low (the planted fault)
-     - +102%
-   * - gm2 20% high, 20% low
-     - +18.8%, -8.6%
-   * - I2 20% high, 20% low
-     - +10.2%, -6.9%
-   * - R_z 20% high, 20% low
-     - +4.9%, -0.3%
-   * - C_x 50% high, 50% low
-     - -1.7%, +6.2%
+   * - Model
+     - tt
+     - ff_cold
+   * - as built
+     - 11.1%
+     - 9.2%
+   * - R_z at 0.65 of its value
+     - 17.0%
+     - 12.6%
+   * - gm-C table 20% high
+     - 53.4%
+     - 28.2%
 
-A model without R_z or with a gm-C stage 20% strong fails the row, while
-errors of R_z or C_x up to 20% pass it. Those are held by the block runs
-that give the two values.
+The limit of 14% for x2 lies 2.9 points above the built model's worst corner,
+and below R_z at 0.65 at tt and the gm-C stage 20% strong at both corners.
+Both errors were also planted by hand in copies of the project
+(``tests/faults/model_rz_low.patch`` and ``model_gm_high.patch``), whose
+agreement benches fail the row (design review, M1). x1 is held to 4%
+against 2.35% and 2.55%. It carries the first integrator, DAC1 and the edge
+transient, which x2 then integrates.
 
-x1 is printed and not held. The transistors' x1 carries a spike of about
-40 mV for 2 to 3 ns after each DAC edge, coupled from the summing node through
-C1 while the OTA's second stage catches up, which the one-pole OTA does not
-make. Its rms is therefore higher on the transistors.
+What remains of x2's error, 5% to 8% a cycle, comes from the x2 node's
+current: between DAC edges the current through R_z is 3% to 6% below what
+the gm-C table and I2 give at the same x1, and after each edge the gm-C
+stage's response to the dip is not quite that of its DC slope.
 
-5. Results
+5. Long records
+===============
+
+The sine testbench's circuit was run for 8192 cycles at tt, ss_hot and
+ff_cold, with the tone at bin 13 (101.6 kHz, -6 dBFS) and reltol 2e-4, by
+the deck changes of ``tools/long_record.sh`` on the sine run of commit
+746b402 (the circuit has not changed since), before the script also saved
+the summing node and C2, which leave the solution unchanged. Each took 63 to
+65 CPU-minutes, and none stopped. ``tools/records.py`` reads each record's
+decisions and runs the model, without noise or jitter, on the same stimulus
+and record with the parameter file that the model bench wrote at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model before the mending
+     - Model as built
+     - Difference
+     - Model over ±10 uV and ±20 uV of amplitude
+   * - tt
+     - 66.90 dB
+     - 68.83 dB
+     - 65.91 dB
+     - -0.99 dB
+     - 65.9 to 69.4 dB
+   * - ss_hot
+     - 66.77 dB
+     - 65.11 dB
+     - 65.53 dB
+     - -1.24 dB
+     - 64.0 to 67.1 dB
+   * - ff_cold
+     - 59.96 dB
+     - 61.03 dB
+     - 60.17 dB
+     - +0.21 dB
+     - 58.0 to 60.9 dB
+
+The model as built used the parameter files of ``signoff sim
+signoff/alfdelta.toml model --corner tt,ss_hot,ff_cold`` on commit 4147735.
+The figures before the mending are the model of commit 746b402 on the same
+stimulus and record, with the parameter files of that commit's model bench
+at each corner. Earlier records of the same stimulus at reltol 5e-4 gave the
+transistors 66.27, 69.63 and 62.24 dB, so the solver's tolerance alone moved
+their SNDR at ss_hot and ff_cold by 2.9 dB and 2.3 dB.
+
+On the same stimulus the model is within 1 dB of the transistors at tt and
+ff_cold, and 1.24 dB low at ss_hot. An 8192-cycle record holds 64 bins in
+band, and the model's own SNDR moves by up to 3.5 dB when the amplitude
+changes by 20 uV, so one record of each side fixes the difference only to
+about ±1.5 dB. Every record's SNDR is set by the in-band floor.
+
+The transistors' HD2 is -79.9, -84.7 and -81.4 dBc. The model's is -80.9 and
+-78.7 dBc at tt and ff_cold, and -72.3 dBc at ss_hot. At ss_hot it comes from
+the delay table, whose two sides differ by 10 ps there: with the table's mean
+on both sides the model's HD2 falls to -89 to -96 dBc on the same stimulus
+and its SNDR rises by about 1 dB. The quantizer testbench feeds the DAC
+tails from ideal current sources, while in the loop they come from the bias
+cell, so the loop's edges are more alike than that testbench shows. The
+table is kept as measured, which errs low at ss_hot, where the sndr row
+holds.
+
+The replay of the first 512 cycles of records of the same kind (the same
+deck with a record of 512 cycles, so a tone of 1.63 MHz) shows where the
+mending acted. The table gives the one-cycle figures (restart every cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - x1, before
+     - x1, as built
+     - x2, before
+     - x2, as built
+   * - tt
+     - 2.09%
+     - 0.39%
+     - 10.8%
+     - 8.0%
+   * - ss_hot
+     - 5.77%
+     - 1.66%
+     - 23.7%
+     - 11.6%
+   * - ff_cold
+     - 0.63%
+     - 0.50%
+     - 5.6%
+     - 5.2%
+
+Before the mending, x1 was off by 1.8 mV, 3.5 mV and 0.75 mV at the next
+edge after every DAC edge, and x2 by 8 mV to 12 mV. The lasting part of x1's
+error is the charge that the summing node loses, the rest of x2's the dip of
+x1 through the gm-C stage (design failures, sections 7.5 and 7.6).
+
+6. Results
 ==========
 
 The model's figures and its main parameters at each corner are listed below,
-from the model, model_delay and agreement benches of the CI runs of commits
-038022d, 110dc1d and 1bb9e03, which gave the same figures. SNDR is taken with
-a -6 dBFS tone at 98.6 kHz over 2^16 cycles with noise and jitter, and the
-dynamic range from tones of -80 to -20 dBFS over 2^14 cycles. The sign-off
-runs the model at ss_hot and ss_cold, where the specification holds SNDR. The
-tt and ff_cold columns come from the run of 038022d, whose configuration then
-still ran the model at every corner. ``make model-corners`` repeated both
-columns exactly on commit ed2d631.
+from the model, model_delay and agreement benches of the CI run of commit
+CI_COMMIT. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles
+with noise and jitter, and the dynamic range from tones of -80 to -20 dBFS
+over 2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where
+the specification holds SNDR. The tt and ff_cold columns come from
+``signoff sim signoff/alfdelta.toml model --corner tt,ss_hot,ff_cold`` on
+commit 4147735, whose ss_hot column the CI run repeated.
 
-.. list-table::
-   :header-rows: 1
+RESULTS_TABLE
 
-   * - Quantity
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - SNDR (dB)
-     - 64.67
-     - 62.95
-     - 64.72
-     - 59.83
-   * - Dynamic range (dB)
-     - 72.98
-     - 69.98
-     - 72.99
-     - 72.64
-   * - R_in (kohm), C1 (pF)
-     - 19.99, 4.00
-     - 22.33, 4.40
-     - 21.78, 4.40
-     - 17.83, 3.60
-   * - I1, I2 (uA a side)
-     - 9.91, 2.80
-     - 8.81, 2.49
-     - 8.91, 2.52
-     - 11.15, 3.14
-   * - OTA gain, pole (kHz)
-     - 1256, 91.4
-     - 742, 100.2
-     - 1079, 103.7
-     - 1887, 94.7
-   * - R_z (kohm), C2 (pF), C_x (fF)
-     - 12.82, 1.00, 176
-     - 14.31, 1.10, 180
-     - 13.97, 1.10, 172
-     - 11.44, 0.90, 176
-   * - Additive noise (nV/√Hz), DAC1 tail (10⁻⁷/√Hz)
-     - 52.2, 4.96
-     - 63.2, 4.99
-     - 47.1, 5.10
-     - 43.0, 4.74
-   * - Delay, positive and negative input (ns)
-     - 8.147, 8.141
-     - 8.302, 8.286
-     - 8.322, 8.310
-     - 8.046, 8.039
-   * - DAC rise, fall ramp (ps)
-     - 66, 75
-     - 58, 198
-     - 182, 140
-     - 158, 22
-   * - Delay table against the extracted curve (ps)
-     - 0.02
-     - 0.28
-     - 0.01
-     - 0.04
+The delay path of the model itself is checked against the extracted curve at
+every corner by the model_delay bench. The model's quantizer and DAC timing
+are run with x2 held at each input on each side of the trip point, the
+fitted ones and those between, and the time from its sampling edge to its
+DAC ramp's centre is compared with the extracted quantizer's
+charge-equivalent delay. A lookup that takes the other side's table moves
+the figure from 0.3 ps to SIDES_PS, under the 20 ps limit, because the two
+sides differ by at most 17 ps. A sign slip that starts the ramp half its
+length late fails it with RAMP_PS (design review, M4).
 
-At tt the model holds the rms of x2 of the transistors within 1.1% (72.3 mV
-against 73.1 mV). The rms of x1 is 41.6 mV against 50.7 mV, for the reason
-given in section 4.
-
-Without noise or jitter the same parameters give 68.9 dB at tt, 65.7 dB at
-ss_hot, 68.7 dB at ss_cold and 60.6 dB at ff_cold (2^16 cycles, outside CI).
-The low figure at ff_cold follows the RC products, which are 19% below
-typical there, so the loop's b and c coefficients sit below their exact
-values, where the loss is steep. Noise and jitter cost 2.8 dB to 4.2 dB, most
-of it the bias filter's noise (design failures, section 7.3).
-
-The DAC ramps are read as the 10% to 90% time of the differential DAC1
-current over 0.8. A ramp centred on the current's midpoint delivers the
-charge of an ideal step at that midpoint, so the ramp's length moves the
-charge only through the OTA's settling, and the spread of these figures over
-the corners is of little weight. The midpoints carry the asymmetry that
-matters, 5 ps to 16 ps between the two directions.
-
-6. What the model leaves out
+7. What the model leaves out
 ============================
 
 The model is linear between events apart from the gm-C table, and leaves out
 the effects below. Each was either measured on the transistors or is small
 against the loop's own figures.
 
-- The summing node's peak after a DAC edge. The transistors' v_s peaks at
-  47 mV about 1.1 ns after a DAC1 step at tt and settles to 13.4 mV, while the
-  one-pole OTA rises smoothly to 13.6 mV. The OTA's output is soft at high
-  frequency and it has a second pole near 30 MHz, which one pole cannot
-  make. The lost charge through R_in differs by a few femtocoulombs an edge
-  against 155 fC of I1·T, and the agreement row and the tt record (67.2 dB on
-  the transistors, 2048 cycles, against 68.9 dB in the model without noise,
-  2^16 cycles) bound its effect.
 - The quantizer's hysteresis, -0.18 mV to -0.35 mV over the corners. The
   model decides on x2 less the mean of the two trip points.
-- The DAC current's shape within an edge, which is taken as a linear ramp.
+- The DAC current's shape within an edge, which is taken as a linear ramp
+  centred on its charge-equivalent time.
+- The 3% to 6% shortfall of the x2 node's current between DAC edges
+  (section 4), and the difference of the DAC edges' asymmetry between the
+  quantizer testbench and the loop (section 5).
 - Common-mode behaviour, and the gm-C stage's output current against x2
   beyond the leak g_out.
 - The noise of the gm-C stage and the quantizer, which reaches the input

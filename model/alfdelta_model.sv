@@ -67,19 +67,20 @@ module alfdelta_model (
     // ------------------------------------------------------------------------
 
     // (exp(a h) - 1) / a and (exp(a h) - 1 - a h) / a^2, the weights of a
-    // constant and of a ramp input, without the cancellation at small a h
-    function automatic real growth(input real a, input real h);
+    // constant and of a ramp input, from ea = exp(a h), without the
+    // cancellation at small a h
+    function automatic real growth(input real a, input real h, input real ea);
         real ah;
         ah = a * h;
         if (ah > -1e-4 && ah < 1e-4) return h * (1.0 + ah / 2.0 + ah * ah / 6.0);
-        return ($exp(ah) - 1.0) / a;
+        return (ea - 1.0) / a;
     endfunction
 
-    function automatic real ramp_growth(input real a, input real h);
+    function automatic real ramp_growth(input real a, input real h, input real ea);
         real ah;
         ah = a * h;
         if (ah > -1e-3 && ah < 1e-3) return h * h * (0.5 + ah / 6.0 + ah * ah / 24.0);
-        return ($exp(ah) - 1.0 - ah) / (a * a);
+        return (ea - 1.0 - ah) / (a * a);
     endfunction
 
     // Jitter and noise draw from separate streams, so either can be
@@ -178,7 +179,7 @@ module alfdelta_model (
                            input real e1, input real e2, input real e3,
                            input real d1, input real d2, input real d3,
                            input real h, inout real p, inout real q);
-        real half_trace, det, root, l1, l2, w1, w2, v1, v2;
+        real half_trace, det, root, l1, l2, e_1, e_2, g1, g2, k1, k2, w1, w2, v1, v2;
         half_trace = (m11 + m22) / 2.0;
         det  = m11 * m22 - m12 * m21;
         root = $sqrt(half_trace * half_trace - det);
@@ -187,21 +188,25 @@ module alfdelta_model (
 
         // weights of the state, the constant input, the ramp and the
         // exponential inputs, which drive the first component alone
-        w1 = $exp(l1 * h);
-        w2 = $exp(l2 * h);
-        v1 = w1 * p + growth(l1, h) * b1 + ramp_growth(l1, h) * r1;
-        v2 = w2 * p + growth(l2, h) * b1 + ramp_growth(l2, h) * r1;
+        e_1 = $exp(l1 * h);
+        e_2 = $exp(l2 * h);
+        g1 = growth(l1, h, e_1);
+        g2 = growth(l2, h, e_2);
+        k1 = ramp_growth(l1, h, e_1);
+        k2 = ramp_growth(l2, h, e_2);
+        v1 = e_1 * p + g1 * b1 + k1 * r1;
+        v2 = e_2 * p + g2 * b1 + k2 * r1;
 
         if (e1 != 0.0 || e2 != 0.0 || e3 != 0.0) begin
-            v1 = v1 + exp_growth(l1, -1.0 / spike_tau[0], h, w1, d1) * e1
-                 + exp_growth(l1, -1.0 / spike_tau[1], h, w1, d2) * e2
-                 + exp_growth(l1, -1.0 / spike_tau[2], h, w1, d3) * e3;
-            v2 = v2 + exp_growth(l2, -1.0 / spike_tau[0], h, w2, d1) * e1
-                 + exp_growth(l2, -1.0 / spike_tau[1], h, w2, d2) * e2
-                 + exp_growth(l2, -1.0 / spike_tau[2], h, w2, d3) * e3;
+            v1 = v1 + exp_growth(l1, -1.0 / spike_tau[0], h, e_1, d1) * e1
+                 + exp_growth(l1, -1.0 / spike_tau[1], h, e_1, d2) * e2
+                 + exp_growth(l1, -1.0 / spike_tau[2], h, e_1, d3) * e3;
+            v2 = v2 + exp_growth(l2, -1.0 / spike_tau[0], h, e_2, d1) * e1
+                 + exp_growth(l2, -1.0 / spike_tau[1], h, e_2, d2) * e2
+                 + exp_growth(l2, -1.0 / spike_tau[2], h, e_2, d3) * e3;
         end
-        w1 = w1 * q + growth(l1, h) * b2 + ramp_growth(l1, h) * r2;
-        w2 = w2 * q + growth(l2, h) * b2 + ramp_growth(l2, h) * r2;
+        w1 = e_1 * q + g1 * b2 + k1 * r2;
+        w2 = e_2 * q + g2 * b2 + k2 * r2;
 
         // (v, w) hold f(l) applied to the first and second components
         p = ((m11 - l2) * v1 - (m11 - l1) * v2 + m12 * (w1 - w2)) / (l1 - l2);

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from quantizer_curve import BETWEEN, FITTED, Failed, edges, points, table, trips  # noqa: E402
+from quantizer_curve import BETWEEN, FITTED, Failed, deck, edges, points, table, trips  # noqa: E402
 
 MAGNITUDES = sorted(FITTED + BETWEEN)
 
@@ -95,3 +95,11 @@ def test_charge_far_from_the_midpoint_fails():
 def test_missing_trips_fail():
     with pytest.raises(Failed):
         trips(log_of(flat).replace("curve_trips", "curve_tips"))
+
+
+def test_curve_without_the_search_flips_to_both_sides_in_one_run():
+    text = deck("/some/header.spice", "/some/cells.spice", (1e-2, 3e-2, 1e-1), search=False)
+    assert "let both   = 1" in text and "let trips  = vector(2)*0" in text
+    assert "compose magnitudes values 0.01 0.03 0.1" in text
+    searched = deck("/some/header.spice", "/some/cells.spice", (1e-2, 3e-2, 1e-1), search=True)
+    assert "let both   = 0" in searched and "while step < 11" in searched

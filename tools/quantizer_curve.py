@@ -58,10 +58,10 @@ def deck(header, netlist, magnitudes, search=True):
     curve = curve[curve.index(".control") + len(".control"):curve.index(".endc")]
     curve = curve.replace("$MAGNITUDES", " ".join(f"{value:.6g}" for value in magnitudes))
     if search:
-        preamble = control
+        preamble = control + "\nlet both   = 0"
     else:
         preamble = ("let per    = 15.625e-9\nlet tfirst = 2.05e-9\nlet large  = 100e-3\n"
-                    "let trips  = vector(2)*0\n")
+                    "let trips  = vector(2)*0\nlet both   = 1\n")
     return "\n".join([
         "alfdelta quantizer delay curve",
         f".include {header}",
