@@ -54,39 +54,40 @@ while side < sides
     * switches on faster than off, which is no asymmetry of the pair.
     let idac = i(vam1p) - i(vam1n)
 
-    * Clock pin to DAC1 current midpoint, and the current's 10% to 90% time
+    * Clock pin to the DAC1 current's charge-equivalent time, where an ideal
+    * step would deliver the same charge over the window, to its midpoint,
+    * and the current's 10% to 90% time. Odd samples flip back to the other
+    * side, and are read only with both set.
     foreach index 2 3 4 5 6 7
-      let odd = $index - 2*floor($index/2)
-      if odd = 1
-        if both = 0
-          continue
-        end
+      let odd  = $index - 2*floor($index/2)
+      let take = 1 - odd + odd*both
+      if take = 1
+        let edge   = tfirst + $index*per
+        let before = edge + 0.3*per
+        let after  = edge + 0.95*per
+        let opened = edge - 0.25*per
+        let tclock = 0
+        let tdac   = 0
+        let t10    = 0
+        let t90    = 0
+        meas tran tclock when v(clk)=$&vhalf rise=1 td=$&opened > /dev/null
+        meas tran ibefore find idac at=$&before > /dev/null
+        meas tran iafter find idac at=$&after > /dev/null
+        let imid = (ibefore + iafter)/2
+        let i10  = ibefore + 0.1*(iafter - ibefore)
+        let i90  = ibefore + 0.9*(iafter - ibefore)
+        meas tran tdac when idac=$&imid cross=1 td=$&before > /dev/null
+        meas tran t10 when idac=$&i10 cross=1 td=$&before > /dev/null
+        meas tran t90 when idac=$&i90 cross=1 td=$&before > /dev/null
+        meas tran charge integ idac from=$&before to=$&after > /dev/null
+        let slot   = first + floor(($index - 2)/2)
+        let input  = (1 - 2*odd)*sign*magnitudes[$&slot]
+        let delay  = after - (charge - ibefore*(after - before))/(iafter - ibefore) - tclock
+        let width  = t90 - t10
+        let swing  = iafter - ibefore
+        let middle = tdac - tclock
+        echo "curve_point $&input $&delay $&width $&swing $&middle"
       end
-      let edge   = tfirst + $index*per
-      let before = edge + 0.3*per
-      let after  = edge + 0.95*per
-      let opened = edge - 0.25*per
-      let tclock = 0
-      let tdac   = 0
-      let t10    = 0
-      let t90    = 0
-      meas tran tclock when v(clk)=$&vhalf rise=1 td=$&opened > /dev/null
-      meas tran ibefore find idac at=$&before > /dev/null
-      meas tran iafter find idac at=$&after > /dev/null
-      let imid = (ibefore + iafter)/2
-      let i10  = ibefore + 0.1*(iafter - ibefore)
-      let i90  = ibefore + 0.9*(iafter - ibefore)
-      meas tran tdac when idac=$&imid cross=1 td=$&before > /dev/null
-      meas tran t10 when idac=$&i10 cross=1 td=$&before > /dev/null
-      meas tran t90 when idac=$&i90 cross=1 td=$&before > /dev/null
-      meas tran charge integ idac from=$&before to=$&after > /dev/null
-      let slot   = first + floor(($index - 2)/2)
-      let input  = (1 - 2*odd)*sign*magnitudes[$&slot]
-      let delay  = after - (charge - ibefore*(after - before))/(iafter - ibefore) - tclock
-      let width  = t90 - t10
-      let swing  = iafter - ibefore
-      let middle = tdac - tclock
-      echo "curve_point $&input $&delay $&width $&swing $&middle"
     end
     destroy all
     let first = first + 3

@@ -246,11 +246,26 @@ The transistors' HD2 is -79.9, -84.7 and -81.4 dBc. The model's is -80.9 and
 -78.7 dBc at tt and ff_cold, and -72.3 dBc at ss_hot. At ss_hot it comes from
 the delay table, whose two sides differ by 10 ps there: with the table's mean
 on both sides the model's HD2 falls to -89 to -96 dBc on the same stimulus
-and its SNDR rises by about 1 dB. The quantizer testbench feeds the DAC
-tails from ideal current sources, while in the loop they come from the bias
-cell, so the loop's edges are more alike than that testbench shows. The
-table is kept as measured, which errs low at ss_hot, where the sndr row
-holds.
+and its SNDR rises by about 1 dB. The transistors' loop does not show that
+difference. Replayed on the 512-cycle record at ss_hot (below), the model's
+x1 after rising DAC edges and after falling ones puts its rising edges 12 ps
+early against its falling ones. A run of the quantizer and both DACs on the
+loop's own bias cell, with the summing nodes held at 0.6 V (outside CI, on
+the netlists of commit 20f07ca), kept the 11 ps, so it is the first
+integrator in the loop that evens the two out, which the model's symmetric
+edge transient does not. The table is kept as measured, which errs low at
+ss_hot, where the sndr row holds.
+
+The same replay times the model's DAC against the transistors' from the mean
+error of x1 after rising and after falling edges. The model's DAC1 charge
+lands 7 ps to 10 ps late at tt, 114 ps to 126 ps early at ss_hot and 41 ps to
+46 ps late at ff_cold. The run on the loop's bias put the DAC1 charge 18 ps,
+40 ps and -13 ps to -22 ps from the quantizer testbench's, whose DAC tails
+are ideal current sources. That accounts for the sign at every corner but
+for only a third of the size at ss_hot and ff_cold. The rest lies in the
+first integrator's response, which the step run drives with ideal 100 ps
+edges. This is the largest difference known to remain, and it bears most at
+ss_hot.
 
 The replay of the first 512 cycles of records of the same kind (the same
 deck with a record of 512 cycles, so a tone of 1.63 MHz) shows where the
@@ -304,10 +319,12 @@ every corner by the model_delay bench. The model's quantizer and DAC timing
 are run with x2 held at each input on each side of the trip point, the
 fitted ones and those between, and the time from its sampling edge to its
 DAC ramp's centre is compared with the extracted quantizer's
-charge-equivalent delay. A lookup that takes the other side's table moves
-the figure from 0.3 ps to SIDES_PS, under the 20 ps limit, because the two
-sides differ by at most 17 ps. A sign slip that starts the ramp half its
-length late fails it with RAMP_PS (design review, M4).
+charge-equivalent delay. On copies of commit 4147735 at tt and ss_hot, a
+lookup that takes the other side's table moved the figure from 0.3 ps to
+7.6 ps and 11.3 ps, under the 20 ps limit, because the two sides of the
+extracted curve differ by at most 17 ps. The negative side's table read
+without its sign gave 438 ps and 539 ps, and a ramp started half its length
+late 75 ps and 199 ps, both failing the row (design review, M4).
 
 7. What the model leaves out
 ============================
@@ -321,8 +338,8 @@ against the loop's own figures.
 - The DAC current's shape within an edge, which is taken as a linear ramp
   centred on its charge-equivalent time.
 - The 3% to 6% shortfall of the x2 node's current between DAC edges
-  (section 4), and the difference of the DAC edges' asymmetry between the
-  quantizer testbench and the loop (section 5).
+  (section 4), and the DAC's timing in the loop, against which the model's
+  DAC1 charge lands up to 126 ps early at ss_hot (section 5).
 - Common-mode behaviour, and the gm-C stage's output current against x2
   beyond the leak g_out.
 - The noise of the gm-C stage and the quantizer, which reaches the input

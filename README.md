@@ -139,8 +139,8 @@ under `build/`.
 | `model/` | `alfdelta_model.sv`, the real-number model of the loop |
 | `rtl/` | `cal.sv`, the start-up calibration logic |
 | `flow/` | ORFS settings and timing constraints of the calibration logic, and `cal_flow.sh`, which runs the flow and times the routed block at the slow and fast corners |
-| `benches/` | ngspice testbenches, one for each figure of the specification; the model's block runs (`blocks/`) and delay curve; SystemVerilog testbenches of the model and the logic |
-| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `blocks.py` and `quantizer_curve.py` (model parameters from block runs), `model.py` (the model, its agreement and the calibration of each sample), `cal_logic.py` (the logic's testbench), `netlist_compare.py` (same circuit in two netlists of a cell), `cal_flow.py` (slack and router figures of the calibration flow), `plot_layout.py` (layout plots), `plot_datasheet.py` (datasheet plots from a sign-off run) |
+| `benches/` | ngspice testbenches, one for each figure of the specification; the model's block runs (`blocks/`) and delay curve; SystemVerilog testbenches of the model (a tone, the replay of a transistor record, the delay path) and of the logic |
+| `tools/` | bitstream measurements: `spectrum.py` (Hann-windowed SNDR), `dc_mean.py`; `calibration.py` (offset and trim steps of each mismatch sample), `blocks.py` and `quantizer_curve.py` (model parameters from block runs), `model.py` (the model, its delay path, its agreement and the calibration of each sample), `replay.py` (the model driven by a transistor record's decisions), `long_record.sh` and `records.py` (long transistor sine records against the model, outside CI), `cal_logic.py` (the logic's testbench), `netlist_compare.py` (same circuit in two netlists of a cell), `cal_flow.py` (slack and router figures of the calibration flow), `plot_layout.py` (layout plots), `plot_datasheet.py` (datasheet plots from a sign-off run) |
 | `tests/` | unit tests of the measurements, the model's nominal values for the logic testbench in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the modulator and the two drawn cells, the locked limits and the pending list; `crossed/` holds the crossed corners, run outside CI |
 | `doc/` | datasheet, design description, model description, design review, design failures, crossed corners, plots |
