@@ -2,10 +2,10 @@
 .param vin_frac = 0
 .param tclk     = 15.625n
 * The loop settles from its operating point within a few tens of cycles. On
-* the 384-cycle runs of the CI run of commit 4147735, bits 64 to 320 missed
-* the input by at most 1.56% of full scale at the twelve points, as bits 128
-* to 384 did, and the two windows differed by at most two bits.
-.param settle   = 64
+* the runs of 384 and 320 cycles of the CI runs of commits 4147735 and
+* a6cda02, bits 32 to 288 missed the input by at most 1.56% of full scale at
+* the twelve points, as bits 128 to 384 and 64 to 320 did.
+.param settle   = 32
 .param record   = 256
 
 .include ../spice/integrator1.spice

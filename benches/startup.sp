@@ -1,7 +1,7 @@
 * startup.sp  Bias current and common modes after a supply ramp
 .param tclk     = 15.625n
 .param ramp     = 1u
-.param stop     = 12u
+.param stop     = 11u
 
 .include ../spice/integrator1.spice
 .include ../spice/alfdelta.spice
@@ -50,9 +50,9 @@ linearize
 let iref = v(xdut.xbias.vfb)
 let cm1  = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2  = (v(xdut.x2p) + v(xdut.x2n)) / 2
-meas tran iref_end avg iref from=10u to=12u
-meas tran cm1_end  avg cm1  from=10u to=12u
-meas tran cm2_end  avg cm2  from=10u to=12u
+meas tran iref_end avg iref from=10u to=11u
+meas tran cm1_end  avg cm1  from=10u to=11u
+meas tran cm2_end  avg cm2  from=10u to=11u
 
 * Settled when within 1% of the final level for good; the last crossing of that band counts
 let iref_out = abs(iref - iref_end) - 0.01 * iref_end

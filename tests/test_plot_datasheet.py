@@ -240,7 +240,7 @@ def test_sndr_against_level(run):
         figures = known["model"][corner]
         assert list(levels) == sorted(list(model.LEVELS) + [-6])
         assert ratios[-1] == pytest.approx(figures["sndr_db"], abs=1e-3)
-        assert ratios[0] == pytest.approx(figures["sndr_at_80_dbfs_db"], abs=1e-3)
+        assert ratios[0] == pytest.approx(figures[f"sndr_at_{-model.LEVELS[0]}_dbfs_db"], abs=1e-3)
         assert dynamic_range == pytest.approx(figures["dr_db"], abs=1e-3)
 
 

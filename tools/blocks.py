@@ -22,8 +22,8 @@ BOLTZMANN = 1.380649e-23
 GM_POINTS = 41
 GM_SPAN_V = 0.2
 STEP_AT   = 2e-9
-STEP_BACK = 11e-9
-STEP_END  = 20e-9
+STEP_BACK = 9e-9
+STEP_END  = 16e-9
 
 # 0 V sources inserted on one pin of an instance: file, instance, pin index,
 # the net the pin must be on, and the source's name

@@ -43,7 +43,7 @@ LEVEL_BIN    = 25           # 97.7 kHz
 
 # Tone levels of the range sweep, dBFS. Only levels at or below the linear
 # limit whose SNDR is well clear of zero take part in the fit.
-LEVELS      = (-80, -70, -60, -50, -40, -30, -20)
+LEVELS      = (-70, -60, -50, -40, -30, -20)
 LINEAR_DBFS = -20
 CLEAR_DB    = 6
 

@@ -34,9 +34,9 @@ Bin    inn   0     V = 0.6 - 0.5*(0.4 + v(srv))
 * DAC step and trim code
 * ----------------------------------------------------------------------------
 * dp falls and dn rises together over 100 ps, 2 ns into the run, and both
-* return 9 ns later, once the first edge's transient has died out
-Vdp    xdut.dp 0   pwl(0 {vdd} 2n {vdd} 2.1n 0 11n 0 11.1n {vdd})
-Vdn    xdut.dn 0   pwl(0 0 2n 0 2.1n {vdd} 11n {vdd} 11.1n 0)
+* return 7 ns later, once the first edge's transient has died out
+Vdp    xdut.dp 0   pwl(0 {vdd} 2n {vdd} 2.1n 0 9n 0 9.1n {vdd})
+Vdn    xdut.dn 0   pwl(0 0 2n 0 2.1n {vdd} 9n {vdd} 9.1n 0)
 
 Vt5    t5    0     {vdd}
 Vt4    t4    0     0
@@ -54,7 +54,7 @@ Bx2n   xdut.x2n 0  V = v(xdut.vcm2)
 .control
 set num_threads=1
 save xdut.sump xdut.sumn xdut.x1p xdut.x1n v.xdut.vd1p#branch
-tran 10p 20n 0 10p
+tran 10p 16n 0 20p
 wrdata step.txt v(xdut.sump)-v(xdut.sumn) v(xdut.x1p)-v(xdut.x1n) i(v.xdut.vd1p)
 .endc
 .end
