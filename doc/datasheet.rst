@@ -147,10 +147,8 @@ the sign-off combine them as listed in section 4.
 ==============
 
 The figures below come from ``signoff run signoff/alfdelta.toml`` as
-``.ci/run`` made it in a fresh clone of commit 1bb9e03, which ended in
-SIGNOFF PASS. The CI runs of commits 038022d and 110dc1d gave the same
-figures.
-The four corners of that run are listed first.
+``.ci/run`` made it in a fresh clone of commit b7f46ca, which ended in
+SIGNOFF PASS. The four corners of that run are listed first.
 
 .. list-table::
    :header-rows: 1
@@ -198,9 +196,9 @@ every corner where it is held. The margin is taken from the worst figure.
      - Source
    * - Mean of 256 bits against DC inputs of -50%, 0, +50% (% of full scale)
      - ≤ 2
-     - 0.78
-     - 0.78
      - 1.56
+     - 0.78
+     - 0.78
      - 0.78
      - 0.44
      - extracted
@@ -214,11 +212,11 @@ every corner where it is held. The margin is taken from the worst figure.
      - extracted
    * - SNDR, -6 dBFS, 98.6 kHz, 2^16 cycles, 5 ps jitter, noise (dB)
      - ≥ 62
-     -
-     - 62.95
-     - 64.72
-     -
-     - 0.95
+     - 
+     - 63.35
+     - 65.15
+     - 
+     - 1.35
      - model
    * - Supply power while converting (mW)
      - ≤ 1.2
@@ -233,7 +231,7 @@ every corner where it is held. The margin is taken from the worst figure.
      - 4.95
      - 5.46
      - 6.08
-     - 4.55
+     - 4.59
      - 3.92
      - extracted
    * - Clock-to-DAC delay change, 0.1 mV to 100 mV (% of T)
@@ -302,11 +300,11 @@ every corner where it is held. The margin is taken from the worst figure.
      - schematic
    * - Model delay curve against the extracted quantizer (ps)
      - ≤ 20
-     - 0.02
-     - 0.28
-     - 0.01
-     - 0.04
-     - 19.7
+     - 0.33
+     - 1.32
+     - 0.23
+     - 0.33
+     - 18.7
      - model, extracted
 
 The excess loop delay is given over the flips of the quantizer testbench at
@@ -353,22 +351,28 @@ The rows that the design adds are listed below, from the same run.
      - 3.14
      - 3.45
      - 2.40
-   * - Model against transistors, rms of x2 (%)
-     - ≤ 10
-     - 1.1
+   * - Model replayed on transistor decisions, rms error of x2 (%)
+     - ≤ 14
+     - 11.1
      -
      -
+     - 9.2
+   * - Model replayed on transistor decisions, rms error of x1 (%)
+     - ≤ 4
+     - 2.40
      -
+     -
+     - 2.55
 
-The stretch rows are printed and gate nothing. The model gives 62.95 dB and
-64.72 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
-69.98 dB and 72.99 dB against 72 dB.
+The stretch rows are printed and gate nothing. The model gives 63.35 dB and
+65.15 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
+71.42 dB and 74.05 dB against 72 dB.
 
 5. Conversion, power and noise
 ==============================
 
 The model's SNDR against the input level at both slow corners, from the same
-run, is plotted below (2^14 cycles at each level below -6 dBFS). The dynamic
+run, is plotted below (2^14 cycles at each level from -70 dBFS to -20 dBFS). The dynamic
 range is full scale over the level at which SNDR falls to 0 dB, from the
 levels at or below -20 dBFS whose SNDR is at least 6 dB.
 
@@ -380,10 +384,9 @@ transient) are plotted below.
 
 .. image:: spectrum.png
 
-At the two other corners, the CI run of commit 038022d, whose configuration
-then ran the model at every corner, gave the figures below (``make
-model-corners`` repeats them). The specification holds SNDR at the slow
-corner only, so these are reported.
+At the two other corners, ``make model-corners`` on commit b7f46ca gave the
+figures below. The specification holds SNDR at the slow corner only, so
+these are reported.
 
 .. list-table::
    :header-rows: 1
@@ -392,16 +395,17 @@ corner only, so these are reported.
      - SNDR
      - Dynamic range
    * - tt
-     - 64.67 dB
-     - 72.98 dB
+     - 63.79 dB
+     - 72.75 dB
    * - ff_cold
-     - 59.83 dB
-     - 72.64 dB
+     - 59.47 dB
+     - 71.36 dB
 
 At ff_cold the RC products are about 19% below typical (k = 0.81), which
-sets the loop's coefficients low, and the model without noise or jitter gives
-60.6 dB there (2^16 cycles, outside CI). The design review's estimate for
-that corner was 63.7 dB of SQNR.
+sets the loop's coefficients low. The design review's estimate for that
+corner was 63.7 dB of SQNR. On a noise-free record of 8192 cycles the
+transistors give 59.96 dB there and the model 60.17 dB (model description,
+section 5).
 
 5.1 Power
 ---------
@@ -422,7 +426,7 @@ from ``.noise`` of the front end with DAC1 held in one state. It splits into
 an additive input noise and the relative noise of DAC1's tail current, which
 sets full scale and so reaches the input multiplied by the input. The table
 gives both at each corner, from the model bench of the same run at ss_hot
-and ss_cold and of the run of 038022d at tt and ff_cold.
+and ss_cold and of ``make model-corners`` at tt and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -446,8 +450,9 @@ and ss_cold and of the run of 038022d at tt and ff_cold.
 The noise budget was 43 nV/√Hz for everything. The tail's noise comes from
 the bias filter's 200 kohm resistor on the pMOS mirror gates (design
 failures, section 7.3). At a -6 dBFS tone it is about 70 nV/√Hz at the input,
-and at ss_hot noise and jitter together take the model's SNDR from 65.7 dB
-to 62.95 dB (2^16 cycles).
+and at ss_hot noise and jitter together take the model's SNDR from 66.58 dB
+to 63.35 dB (2^16 cycles, the noise-free run outside CI with the parameter
+file of the same run).
 
 
 6. Calibration
@@ -518,10 +523,10 @@ the same run.
      - 0.097 mV to 0.649 mV
      -
    * - Offset after calibration, largest magnitude
-     - 0.352 mV
+     - 0.450 mV
      - ≤ 0.5 mV
    * - Offset after calibration, mean magnitude
-     - 0.162 mV
+     - 0.194 mV
      -
    * - Calibration time from reset
      - 0.492 ms in every sample
@@ -561,10 +566,12 @@ times as below, from the flow of the same run.
 ========
 
 The real-number model and its parameters are described in the model
-description. It is held to the transistors on the rms of x2 within 1.1%
-(limit 10%), and its delay table to the extracted quantizer within 0.28 ps
-(limit 20 ps). The quantizer's delay against input, extracted and in the
-model's table, is plotted below for every corner.
+description. Replayed on a transistor record's decisions at tt and ff_cold,
+its x2 differs from the transistors' by 11.1% and 9.2% of its rms (limit
+14%) and its x1 by 2.40% and 2.55% (limit 4%). Its own delay path matches
+the extracted quantizer within 1.32 ps (limit 20 ps). The quantizer's delay
+against input, extracted and from the model's delay path, is plotted below
+for every corner.
 
 .. image:: quantizer_delay.png
 

@@ -178,7 +178,19 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        run their independent runs side by side, and the model at tt and
        ff_cold left CI for a make target; the whole .ci/run of commit
        1bb9e03 took 38 minutes (sign-off of the modulator 1931 s, its
-       faults 342 s).
+       faults 342 s). A later machine may have two cores, so CI is held to
+       150 CPU-minutes, user and system time of the whole .ci/run, against
+       210 at commit 746b402. The model solves each interval with its inputs
+       moving linearly and computes each exponential once, which made it 1.7
+       times faster. The quantizer's trip search covers ±10 mV in 11 trials
+       for the same 10 uV (a copy with a ±1 mV window showed that a trip at
+       the window's edge voids the run), the delay curve without the search
+       flips both ways in one run, the step run is 16 ns at a 20 ps limit,
+       dc_mean settles 32 cycles, startup reads its final values from 10 us
+       to 11 us, and the range sweep starts at -70 dBFS, the first level
+       that can enter its fit. The whole .ci/run of commit a6cda02 took 23.4
+       minutes and 153.4 CPU-minutes on 8 cores, and of commit b7f46ca 23.0
+       minutes and 148.7 CPU-minutes.
      - CI time in the closing note of each landing
    * - T3
      - Every leaf schematic was a grid of devices joined by net labels, so its

@@ -129,7 +129,7 @@ and a value that its run cannot give stops the bench. The table lists the runs.
 
 The fitted transient at tt has time constants of 0.19 ns, 0.38 ns and
 0.75 ns, peaks at 43 mV about 1 ns after the edge, and fits the run within
-2 mV rms. dac1_shift is 0.14 ns at tt and ss_hot and 0.06 ns at ff_cold.
+2.2 mV rms. DAC1's delay is listed for each corner in section 6.
 
 4. Agreement with the transistors
 =================================
@@ -149,10 +149,11 @@ The rows ``model_agreement`` and ``model_agreement_x1`` hold the rms of the
 model's difference from the transistors over the rms of each state, for x2
 and x1. The transistor run is the dc_mean testbench's circuit and clock with
 a -6 dBFS tone of 250 kHz, 64 cycles of settling and 190 compared cycles, at
-reltol 2e-4. At the sign-off's 1e-3 the transistors' own x1 wanders from a
-record at 2e-4 of the same circuit by about 0.7 mV rms a period, which is
-as large as the model's error. It runs at tt and at ff_cold, where the loop's
-coefficients sit furthest from their design.
+reltol 2e-4. On the same deck at the sign-off's 1e-3, the model's
+one-cycle error of x1 at tt was 1.5% against 0.9% at 2e-4 (outside CI), so
+the looser tolerance would add the solver's own error to the figure. It
+runs at tt and at ff_cold, where the loop's coefficients sit furthest from
+their design.
 
 The tolerances rest on runs of the replay on the agreement bench's records of
 commit 4147735 (``signoff sim signoff/alfdelta.toml agreement --corner
@@ -165,7 +166,7 @@ hand. The table gives the x2 figure.
    * - Model
      - tt
      - ff_cold
-   * - as built
+   * - parameters as fitted
      - 11.1%
      - 9.2%
    * - R_z at 0.65 of its value
@@ -180,8 +181,9 @@ and below R_z at 0.65 at tt and the gm-C stage 20% strong at both corners.
 Both errors were also planted by hand in copies of the project
 (``tests/faults/model_rz_low.patch`` and ``model_gm_high.patch``), whose
 agreement benches fail the row (design review, M1). x1 is held to 4%
-against 2.35% and 2.55%. It carries the first integrator, DAC1 and the edge
-transient, which x2 then integrates.
+against 2.40% and 2.55% in the CI run of commit b7f46ca, where x2 gave 11.1%
+and 9.2%. x1 carries the first integrator, DAC1 and the edge transient,
+which x2 then integrates.
 
 What remains of x2's error, 5% to 8% a cycle, comes from the x2 node's
 current: between DAC edges the current through R_z is 3% to 6% below what
@@ -206,7 +208,7 @@ and record with the parameter file that the model bench wrote at that corner.
    * - Corner
      - Transistors
      - Model before the mending
-     - Model as built
+     - Model after it
      - Difference
      - Model over ±10 uV and ±20 uV of amplitude
    * - tt
@@ -228,8 +230,10 @@ and record with the parameter file that the model bench wrote at that corner.
      - +0.21 dB
      - 58.0 to 60.9 dB
 
-The model as built used the parameter files of ``signoff sim
+The model after the mending used the parameter files of ``signoff sim
 signoff/alfdelta.toml model --corner tt,ss_hot,ff_cold`` on commit 4147735.
+Commit b7f46ca shortened the step run, which moved DAC1's delay at tt from
+140 ps to 162 ps, and was not run on the records.
 The figures before the mending are the model of commit 746b402 on the same
 stimulus and record, with the parameter files of that commit's model bench
 at each corner. Earlier records of the same stimulus at reltol 5e-4 gave the
@@ -269,16 +273,17 @@ ss_hot.
 
 The replay of the first 512 cycles of records of the same kind (the same
 deck with a record of 512 cycles, so a tone of 1.63 MHz) shows where the
-mending acted. The table gives the one-cycle figures (restart every cycle).
+mending acted, with the same parameter files. The table gives the one-cycle
+figures (restart every cycle).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - x1, before
-     - x1, as built
+     - x1, after
      - x2, before
-     - x2, as built
+     - x2, after
    * - tt
      - 2.09%
      - 0.39%
@@ -305,14 +310,80 @@ x1 through the gm-C stage (design failures, sections 7.5 and 7.6).
 
 The model's figures and its main parameters at each corner are listed below,
 from the model, model_delay and agreement benches of the CI run of commit
-CI_COMMIT. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles
-with noise and jitter, and the dynamic range from tones of -80 to -20 dBFS
+b7f46ca. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles
+with noise and jitter, and the dynamic range from tones of -70 to -20 dBFS
 over 2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where
 the specification holds SNDR. The tt and ff_cold columns come from
-``signoff sim signoff/alfdelta.toml model --corner tt,ss_hot,ff_cold`` on
-commit 4147735, whose ss_hot column the CI run repeated.
+``make model-corners`` on the same commit.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR (dB)
+     - 63.79
+     - 63.35
+     - 65.15
+     - 59.47
+   * - Dynamic range (dB)
+     - 72.75
+     - 71.42
+     - 74.05
+     - 71.36
+   * - R_in (kohm), C1 (pF)
+     - 19.99, 4.00
+     - 22.33, 4.40
+     - 21.78, 4.40
+     - 17.83, 3.60
+   * - I1, I2 (uA a side)
+     - 9.91, 2.80
+     - 8.81, 2.49
+     - 8.91, 2.52
+     - 11.15, 3.14
+   * - OTA gain, pole (kHz)
+     - 1256, 91.4
+     - 742, 100.2
+     - 1079, 103.7
+     - 1887, 94.7
+   * - R_z (kohm), C2 (pF), C_x (fF)
+     - 12.82, 1.00, 176
+     - 14.31, 1.10, 172
+     - 13.97, 1.10, 176
+     - 11.44, 0.90, 180
+   * - Additive noise (nV/√Hz), DAC1 tail (10⁻⁷/√Hz)
+     - 52.2, 4.96
+     - 63.2, 4.99
+     - 47.1, 5.10
+     - 43.0, 4.74
+   * - Delay at ±10 uV, positive and negative input (ns)
+     - 8.195, 8.188
+     - 8.333, 8.343
+     - 8.361, 8.371
+     - 8.095, 8.078
+   * - DAC rise, fall ramp (ps)
+     - 66, 75
+     - 58, 198
+     - 182, 140
+     - 158, 22
+   * - Edge transient peak (mV), DAC1 delay (ps)
+     - 43.1, 162
+     - 45.5, 141
+     - 38.0, 144
+     - 40.6, 67
+   * - Delay path against the extracted curve (ps)
+     - 0.33
+     - 1.32
+     - 0.23
+     - 0.33
+   * - Replay error of x2 and x1 (%)
+     - 11.1, 2.40
+     -
+     -
+     - 9.2, 2.55
 
 The delay path of the model itself is checked against the extracted curve at
 every corner by the model_delay bench. The model's quantizer and DAC timing

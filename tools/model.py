@@ -54,8 +54,8 @@ AGREEMENT_SETTLE   = 64
 AGREEMENT_RECORD   = 256
 AGREEMENT_EVERY    = 8
 AGREEMENT_AMPLITUDE = 0.2   # V differential
-# At the sign-off's 1e-3 the transistors' own x1 wanders by about 0.7 mV
-# rms a period against a record at 2e-4 of the same circuit.
+# At the sign-off's 1e-3 the model's one-cycle error of x1 at tt was 1.5%
+# against 0.9% at 2e-4, the solver's own error added to the model's.
 AGREEMENT_RELTOL   = 2e-4
 DC_MEAN            = ROOT / "benches" / "dc_mean.sp"
 

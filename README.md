@@ -24,10 +24,10 @@ which gives the direct path without a third DAC.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit 1bb9e03, at the four corners of the
+`.ci/run` made in a fresh clone of commit b7f46ca, at the four corners of the
 configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
-whole `.ci/run`, with the runs of the two drawn cells beside it, took 38
-minutes on 8 cores. The
+whole `.ci/run`, with the runs of the two drawn cells beside it, took 23
+minutes on 8 cores and 148.7 CPU-minutes (user and system time). The
 quantizer and both DAC switches were simulated from their extracted layouts,
 and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
 estimated wire loads. Model figures come from the real-number model with
@@ -37,9 +37,9 @@ gives every corner.
 
 | row | limit | worst figure | corners | source |
 |---|---|---|---|---|
-| mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (ss_cold, -50%) | all | extracted quantizer |
+| mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (tt, -50%) | all | extracted quantizer |
 | SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 67.2 dB | tt | extracted quantizer |
-| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 62.95 dB (ss_hot) | ss_hot, ss_cold | model |
+| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 63.35 dB (ss_hot) | ss_hot, ss_cold | model |
 | supply power while converting | at most 1.2 mW | 0.526 mW | tt | extracted quantizer |
 | start-up, bias and both common modes settled | at most 10 us | 6.08 us (ss_cold) | all | extracted quantizer |
 | clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.0006% (ss_hot) | all | extracted |
@@ -51,21 +51,23 @@ gives every corner.
 | reference loop phase margin | at least 45° | 61.3° (ff_cold) | all | schematic |
 | trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
 | untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.106 (offset sigma 1.38 mV) | tt | extracted quantizer |
-| offset after calibration, 30 samples | at most 0.5 mV | 0.352 mV | tt | model with transistor offsets and trim steps |
+| offset after calibration, 30 samples | at most 0.5 mV | 0.450 mV | tt | model with transistor offsets and trim steps |
 | calibration finished after reset | at most 1 ms | 0.492 ms | tt | model and logic in Icarus |
-| model delay curve against the extracted quantizer | within 20 ps | 0.28 ps (ss_hot) | all | model, extracted |
+| model delay curve against the extracted quantizer | within 20 ps | 1.32 ps (ss_hot) | all | model, extracted |
 | calibration logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | logic around the model |
 | calibration logic slack, slow and fast corners, 5% derate | setup and hold at least 0 | 1.442 ns, 0.128 ns | one run | routed block |
 | router violations | 0 | 0 | one run | routed block |
 
-The stretch rows gate nothing: the model gives 62.95 dB of SNDR against 68 dB
-and 69.98 dB of dynamic range against 72 dB at ss_hot. The project adds rows
+The stretch rows gate nothing: the model gives 63.35 dB of SNDR against 68 dB
+and 71.42 dB of dynamic range against 72 dB at ss_hot. The project adds rows
 for the design review's cases. The least Vds of the OTA input pair is 0.21 V
 (ss_cold), of the gm-C tails 0.32 V (ss_cold) and of the gm-C pair over the
 combined x1 and x2 swing 0.29 V (ss_hot), against 0.1 V. After a 1 ms supply
 ramp the reference current is within 0.13% of its steady value, and from its
-pass gate forced to the supply it reaches 80% in 3.4 us at most. The model
-holds the rms of x2 of the transistor modulator within 1.1% (limit 10%).
+pass gate forced to the supply it reaches 80% in 3.4 us at most. Replayed on
+the decisions of a transistor record at tt and ff_cold, the model's x2
+differs from the transistors' by 11.1% of its rms at most (limit 14%) and
+its x1 by 2.55% (limit 4%).
 `signoff/pending` is empty. The three planted faults of the modulator
 configuration (a reference compensation digit, a tenfold R_z, a sign slip in
 the logic's last comparison) were all caught.
@@ -97,7 +99,7 @@ transistor benches can be run one at a time while designing, for example
 `make model-corners` runs the model at tt and ff_cold, the corners where no
 row of the sign-off runs it. `signoff sim` holds every row at the corners it
 is given, so the target ends in an error while the model's SNDR at ff_cold
-(59.8 dB) stays below 62 dB, a corner where the specification does not hold
+(59.5 dB) stays below 62 dB, a corner where the specification does not hold
 it. After a sign-off run, `make datasheet-plots` draws the plots of the model's
 spectrum, SNDR against level, quantizer delay and offsets into `doc/` from
 `build/signoff/alfdelta`. Another run folder is given with `RUN=`. Each plot
