@@ -155,10 +155,11 @@ the looser tolerance would add the solver's own error to the figure. It
 runs at tt and at ff_cold, where the loop's coefficients sit furthest from
 their design.
 
-The tolerances rest on runs of the replay on the agreement bench's records of
-commit 4147735 (``signoff sim signoff/alfdelta.toml agreement --corner
-tt,ff_cold``), with the model's parameters and with one of them changed by
-hand. The table gives the x2 figure.
+The tolerances rest on the agreement bench of commit 4147735 (``signoff sim
+signoff/alfdelta.toml agreement --corner tt,ff_cold``), run as it is and on
+copies in which the model bench writes one parameter wrong
+(``tests/faults/model_rz_low.patch`` and ``model_gm_high.patch``, applied by
+hand). The table gives the x2 figure.
 
 .. list-table::
    :header-rows: 1
@@ -170,17 +171,15 @@ hand. The table gives the x2 figure.
      - 11.1%
      - 9.2%
    * - R_z at 0.65 of its value
-     - 17.0%
+     - 17.4%
      - 12.6%
    * - gm-C table 20% high
-     - 53.4%
-     - 28.2%
+     - 53.6%
+     - 28.4%
 
-The limit of 14% for x2 lies 2.9 points above the built model's worst corner,
-and below R_z at 0.65 at tt and the gm-C stage 20% strong at both corners.
-Both errors were also planted by hand in copies of the project
-(``tests/faults/model_rz_low.patch`` and ``model_gm_high.patch``), whose
-agreement benches fail the row (design review, M1). x1 is held to 4%
+The limit of 14% for x2 lies 2.9 points above the fitted model's worst
+corner, and below R_z at 0.65 at tt and the gm-C stage 20% strong at both
+corners, so both planted errors fail the row (design review, M1). x1 is held to 4%
 against 2.40% and 2.55% in the CI run of commit b7f46ca, where x2 gave 11.1%
 and 9.2%. x1 carries the first integrator, DAC1 and the edge transient,
 which x2 then integrates.
