@@ -42,7 +42,11 @@ by Δs adds to ξ, from the edge's midpoint t_e on,
 
 and the gm-C stage sees x1 + ξ. The summing node's excursion loses charge
 through R_in, which the model carries as a delay of DAC1 against DAC2
-(dac1_shift). The sampled x1 that the testbenches read is x1 + ξ.
+(dac1_shift). DAC1 also switches later than the quantizer testbench's DAC,
+by a lag of its own on each side (dac1_lag_up towards +1, dac1_lag_down
+towards -1, section 2), and ξ starts at DAC1's midpoint, so s1 runs behind
+s2 by dac1_shift and the lag of the edge under way. The sampled x1 that the
+testbenches read is x1 + ξ.
 
 Both pairs of states are linear between events, so each is advanced by the
 exact solution of its 2 × 2 system (Sylvester's formula with the two real
@@ -66,7 +70,13 @@ points). The charge-equivalent time is where an ideal step would deliver the
 same charge over the edge as the DAC1 current does. It lies 31 ps to 64 ps
 after the current's 50% crossing, because the current settles with a tail.
 The DAC current then ramps linearly over the rise or fall length of that edge,
-centred on that time. Each clock edge carries its own white Gaussian jitter of
+centred on that time. That is DAC2's timing. DAC1 follows it by its lag on
+the edge's side: the quantizer testbench's DAC drives fixed nodes from its
+own tail sources, while in the loop DAC1 steers the top cell's bias into a
+summing node that moves by ±45 mV over the edge. The step run reads DAC1's
+charge-equivalent time after the falling clock edge where the quantizer
+drives it so, and the lag is that less the curve's delay at the same
+±100 mV less half a period. Each clock edge carries its own white Gaussian jitter of
 5 ps rms, and the DAC is timed from the jittered falling edge, so jitter
 reaches the feedback charge as it does in the circuit (design review S4).
 
@@ -110,11 +120,12 @@ and a value that its run cannot give stops the bench. The table lists the runs.
    * - g(x1), g_out
      - DC sweep of x1 over ±200 mV with x2 held; sweep of x2
      - table of 41 points; slope against x2
-   * - a_k, τ_k, dac1_shift
-     - top cell, x2 held, DAC driven through a falling and a rising 100 ps
-       edge (``benches/blocks/step.sp``)
+   * - a_k, τ_k, dac1_shift, DAC1 lags
+     - top cell, x2 held at -100 mV and then +100 mV, the quantizer clocked
+       twice and driving both DACs (``benches/blocks/step.sp``)
      - x1 less the one-pole model's response to the run's own DAC1 current,
-       fitted by three exponentials and a lasting step a side
+       fitted by three exponentials and a lasting step a side; DAC1's
+       charge-equivalent time after each falling clock edge
    * - noise
      - ``.noise`` of x1, DAC held at +1, 1 kHz to 500 kHz
      - power average; tail alone; tail gate line held quiet
@@ -408,8 +419,10 @@ against the loop's own figures.
 - The DAC current's shape within an edge, which is taken as a linear ramp
   centred on its charge-equivalent time.
 - The 3% to 6% shortfall of the x2 node's current between DAC edges
-  (section 4), and the DAC's timing in the loop, against which the model's
-  DAC1 charge lands up to 126 ps early at ss_hot (section 5).
+  (section 4).
+- DAC2's own timing in the loop. DAC2 is timed by the quantizer testbench's
+  curve; its current into the moving x2 node was not separated from the
+  node's own current in the step run, so its lag is not known.
 - Common-mode behaviour, and the gm-C stage's output current against x2
   beyond the leak g_out.
 - The noise of the gm-C stage and the quantizer, which reaches the input

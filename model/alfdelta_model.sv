@@ -28,7 +28,7 @@ module alfdelta_model (
     int  side_points[2];
     real trim_step[64];
     real noise_v, gain_noise, jitter_rms, offset;
-    real spike_tau[3], spike_amp[3], dac1_shift;
+    real spike_tau[3], spike_amp[3], dac1_shift, dac1_lag_up, dac1_lag_down;
     int  gm_points, delay_points;
 
     // Clock edges lag clk by a fixed latency, so that an edge with negative
@@ -51,7 +51,8 @@ module alfdelta_model (
     real vs, x1, x2;            // summing node and integrator outputs, differential
     real spike[3];              // x1's transient after the last DAC edges, by time constant
     real x1_out;                // the OTA output, x1 with that transient
-    real spike_time;            // when the DAC edge under way passes its midpoint
+    real spike_time;            // when DAC1's edge under way passes its midpoint
+    real shift1;                // DAC1 behind DAC2's ramp: its lag on this edge and dac1_shift
     real vc;                    // C2's voltage behind R_z, one side
     real time_now;              // ns, state is valid here
     real u_held;                // input over the interval being integrated
@@ -217,8 +218,9 @@ module alfdelta_model (
     // from their values at its ends, which is exact inside a DAC ramp and
     // leaves only the curvature of x1 against time. x1's transient after a
     // DAC edge reaches the gm-C stage through the slope of its table, as
-    // exponential inputs. DAC1 acts later than DAC2 by dac1_shift, the charge
-    // that the summing node's excursion loses through R_in.
+    // exponential inputs. DAC1 acts later than DAC2 by shift1: its own lag
+    // behind the quantizer testbench's DAC on that edge, and dac1_shift, the
+    // charge that the summing node's excursion loses through R_in.
     task automatic integrate(input real h, input real u, input real s1_start, input real s1_end,
                              input real s2_start, input real s2_end);
         real wp, scale, x1_start, j_start, j_end, slope, y;
@@ -264,15 +266,15 @@ module alfdelta_model (
             stop = t;
             if (time_now < ramp_start && ramp_start < stop) stop = ramp_start;
             if (time_now < ramp_end && ramp_end < stop) stop = ramp_end;
-            if (time_now < ramp_start + dac1_shift && ramp_start + dac1_shift < stop) stop = ramp_start + dac1_shift;
-            if (time_now < ramp_end + dac1_shift && ramp_end + dac1_shift < stop) stop = ramp_end + dac1_shift;
+            if (time_now < ramp_start + shift1 && ramp_start + shift1 < stop) stop = ramp_start + shift1;
+            if (time_now < ramp_end + shift1 && ramp_end + shift1 < stop) stop = ramp_end + shift1;
             if (time_now < spike_time && spike_time < stop) stop = spike_time;
             if (noise_on && noise_next_time < stop) stop = noise_next_time;
             if (time_now + STEP_MAX < stop) stop = time_now + STEP_MAX;
             h = stop - time_now;
             u = u_held * (1.0 + gain_now) + offset + trim_step[trim_held] + noise_now;
             if (h > 1e-9)
-                integrate(h, u, dac_state(time_now - dac1_shift), dac_state(stop - dac1_shift),
+                integrate(h, u, dac_state(time_now - shift1), dac_state(stop - shift1),
                           dac_state(time_now), dac_state(stop));
             time_now = stop;
             if (time_now == spike_time)
@@ -304,6 +306,7 @@ module alfdelta_model (
         ramp_start = -1;
         ramp_end   = -1;
         spike_time = -1;
+        shift1 = dac1_shift;
         for (int i = 0; i < 3; i++) spike[i] = 0.0;
         x1_out = x1;
     endtask
@@ -375,7 +378,7 @@ module alfdelta_model (
         q_trip = UNSET;
         dac_rise = UNSET;   dac_fall = UNSET;   offset = UNSET;
         noise_v = UNSET;    gain_noise = UNSET; jitter_rms = UNSET;
-        dac1_shift = UNSET;
+        dac1_shift = UNSET; dac1_lag_up = UNSET; dac1_lag_down = UNSET;
         for (int i = 0; i < 3; i++) begin
             spike_tau[i] = UNSET;
             spike_amp[i] = UNSET;
@@ -404,6 +407,8 @@ module alfdelta_model (
             else if (name == "gain_noise") gain_noise = value;
             else if (name == "jitter_rms") jitter_rms = value * 1e9;
             else if (name == "dac1_shift") dac1_shift = value * 1e9;
+            else if (name == "dac1_lag_up") dac1_lag_up = value * 1e9;
+            else if (name == "dac1_lag_down") dac1_lag_down = value * 1e9;
             else if (name == "spike_tau1") spike_tau[0] = value * 1e9;
             else if (name == "spike_tau2") spike_tau[1] = value * 1e9;
             else if (name == "spike_tau3") spike_tau[2] = value * 1e9;
@@ -462,6 +467,7 @@ module alfdelta_model (
         require(gain_noise, "gain_noise");
         require(jitter_rms, "jitter_rms");
         require(dac1_shift, "dac1_shift");
+        require(dac1_lag_up, "dac1_lag_up");    require(dac1_lag_down, "dac1_lag_down");
         for (int i = 0; i < 3; i++) begin
             require(spike_tau[i], "spike_tau");
             require(spike_amp[i], "spike_amp");
@@ -495,6 +501,7 @@ module alfdelta_model (
         noise_next_time = 0;
         s_from = -1; s_to = -1;
         ramp_start = -1; ramp_end = -1;
+        shift1 = dac1_shift;
         x2 = 0;
         dout = 0;
         decision = 0;
@@ -552,7 +559,8 @@ module alfdelta_model (
             s_to = next ? 1.0 : -1.0;
             ramp_start = $realtime;
             ramp_end   = $realtime + ramp;
-            spike_time = $realtime + ramp / 2.0;
+            shift1     = dac1_shift + (next ? dac1_lag_up : dac1_lag_down);
+            spike_time = $realtime + ramp / 2.0 + shift1 - dac1_shift;
         end
         dout = next;
     end

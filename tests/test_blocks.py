@@ -12,8 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from blocks import (PERIOD, Failed, branch, capacitance, complex_columns, device, gm_table,  # noqa: E402
-                    first_integrator, leak, node_capacitance, noise, ota_fit, peak, probe, read_printed,
-                    slope_at_zero, spike_fit, states)
+                    charge_time, dac1_timing, first_integrator, leak, node_capacitance, noise, ota_fit, peak,
+                    probe, read_printed, slope_at_zero, spike_fit, states)
 
 FREQUENCY = numpy.logspace(1, 9, 81)
 
@@ -294,3 +294,62 @@ def test_step_run_that_fits_no_exponentials_fails():
     noisy = x1 + 0.05 * numpy.random.default_rng(3).standard_normal(len(time))
     with pytest.raises(Failed, match="exponentials"):
         spike_fit(time, noisy, shape, LOOP)
+
+
+# ----------------------------------------------------------------------------
+# DAC1 timing in the step run
+# ----------------------------------------------------------------------------
+
+def quantizer_step_run(first=0.35e-9, second=0.45e-9, settle=None):
+    """Clock over the supply and DAC1's differential current, turning at the given times after each fall."""
+    time = numpy.arange(0, 18.5e-9, 5e-12)
+    high = ((time > 0.55e-9) & (time < 3.05e-9)) | ((time > 8.05e-9) & (time < 10.55e-9))
+    clock = high.astype(float)
+    current = numpy.full(len(time), 20e-6)
+    current[time > 3.05e-9 + first] = -20e-6
+    current[time > 10.55e-9 + second] = 20e-6
+    if settle:
+        # a ramp over 200 ps centred on the same times delivers the same charge
+        current = numpy.interp(time, [0, 3.05e-9 + first - 0.1e-9, 3.05e-9 + first + 0.1e-9,
+                                      10.55e-9 + second - 0.1e-9, 10.55e-9 + second + 0.1e-9, 20e-9],
+                               [20e-6, 20e-6, -20e-6, -20e-6, 20e-6, 20e-6])
+    return time, current, clock
+
+
+def test_charge_time_of_a_step_is_its_edge():
+    time = numpy.arange(0, 10e-9, 1e-12)
+    current = numpy.where(time > 4.2e-9, 1.0, -1.0)
+    assert charge_time(time, current, 1e-9, 9e-9) == pytest.approx(4.2e-9, abs=2e-12)
+
+
+def test_dac1_timing_after_each_falling_edge():
+    time, current, clock = quantizer_step_run()
+    found = dac1_timing(time, current, clock)
+    assert found["dac1_after_fall_down"] == pytest.approx(0.35e-9, abs=6e-12)
+    assert found["dac1_after_fall_up"] == pytest.approx(0.45e-9, abs=6e-12)
+
+
+def test_dac1_timing_reads_charge_not_shape():
+    time, current, clock = quantizer_step_run(settle=True)
+    found = dac1_timing(time, current, clock)
+    assert found["dac1_after_fall_down"] == pytest.approx(0.35e-9, abs=6e-12)
+    assert found["dac1_after_fall_up"] == pytest.approx(0.45e-9, abs=6e-12)
+
+
+def test_dac1_that_does_not_flip_fails():
+    time, current, clock = quantizer_step_run()
+    with pytest.raises(Failed, match="does not turn down"):
+        dac1_timing(time, numpy.full(len(time), 20e-6), clock)
+
+
+def test_dac1_turning_the_wrong_way_fails():
+    time, current, clock = quantizer_step_run()
+    # the current first moves further from zero instead of through it
+    with pytest.raises(Failed, match="does not turn down"):
+        dac1_timing(time, 40e-6 - current, clock)
+
+
+def test_step_run_clock_must_fall_twice():
+    time, current, clock = quantizer_step_run()
+    with pytest.raises(Failed, match="falls 1 times"):
+        dac1_timing(time, current, numpy.where(time < 8e-9, clock, 0.0))

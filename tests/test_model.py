@@ -65,6 +65,22 @@ def test_offset_moves_the_mean(tmp_path, image):
     assert bits.mean() == pytest.approx(0.05, abs=0.01)
 
 
+def test_dac1_lag_on_one_side_moves_the_mean(tmp_path, image):
+    # DAC1's edges towards +1 late by 200 ps and towards -1 on time leave
+    # DAC1 at -1 longer on each pair of edges, so the loop's mean moves;
+    # the same lag on both sides moves every edge alike and leaves it.
+    means = {}
+    for name, up, down in (("none", 0.0, 0.0), ("up", 200e-12, 0.0), ("both", 200e-12, 200e-12)):
+        values = nominal_values()
+        values.update(dac1_lag_up=up, dac1_lag_down=down)
+        model.write_parameters(tmp_path / f"{name}.txt", values)
+        bits = model.run_model(tmp_path, image, tmp_path / f"{name}.txt", name, record=4096, settle=256,
+                               noise=False, jitter=False)
+        means[name] = bits.mean()
+    assert abs(means["up"] - means["none"]) > 0.002
+    assert means["both"] == pytest.approx(means["none"], abs=0.001)
+
+
 def test_missing_parameter_stops_the_model(tmp_path, image):
     broken = tmp_path / "broken.txt"
     broken.write_text("\n".join(line for line in NOMINAL.read_text().splitlines() if not line.startswith("r_z")))

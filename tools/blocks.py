@@ -21,9 +21,12 @@ BAND_HZ   = (1e3, 500e3)
 BOLTZMANN = 1.380649e-23
 GM_POINTS = 41
 GM_SPAN_V = 0.2
-STEP_AT   = 2e-9
-STEP_BACK = 9e-9
-STEP_END  = 16e-9
+STEP_AT   = 3e-9       # s, the step run's falling clock edges come 3.05 ns and 10.55 ns
+STEP_BACK = 10.5e-9    # into it, each just before a DAC edge
+STEP_END  = 18.5e-9
+# DAC1's charge is read from 1 ns before a falling clock edge to where the
+# delay curve's window ends, 0.95 of a period after the rising edge.
+DAC_WINDOW = (-1e-9, 0.45 * PERIOD)
 
 # 0 V sources inserted on one pin of an instance: file, instance, pin index,
 # the net the pin must be on, and the source's name
@@ -36,6 +39,7 @@ PROBES = {
     ],
     "alfdelta.spice": [
         ("Xdac1", 0,  "sump", "d1p"),
+        ("Xdac1", 1,  "sumn", "d1n"),
         ("Xbias", 10, "sump", "m1p"),
         ("Xdac2", 0,  "x2p",  "d2p"),
         ("Xbias", 13, "x2p",  "m2p"),
@@ -66,6 +70,8 @@ SANITY = {
     "noise_v":      (1e-9,    20e-6),
     "x1_peak_step": (0.1e-3,  1.0),
     "dac1_shift":   (-1e-9,   1e-9),
+    "dac1_after_fall_down": (0, 3e-9),
+    "dac1_after_fall_up":   (0, 3e-9),
 }
 
 
@@ -369,6 +375,37 @@ def spike_fit(time, x1, shape, values):
     return found
 
 
+def charge_time(time, current, start, end):
+    """When an ideal step of a current between its values at start and end would deliver its charge."""
+    inside = (time > start) & (time < end)
+    t = numpy.concatenate([[start], time[inside], [end]])
+    i = numpy.concatenate([[numpy.interp(start, time, current)], current[inside], [numpy.interp(end, time, current)]])
+    if i[-1] == i[0]:
+        raise Failed(f"the current does not change between {start:.4g} s and {end:.4g} s")
+    charge = numpy.sum((i[1:] + i[:-1]) / 2 * numpy.diff(t))
+    return end - (charge - i[0] * (end - start)) / (i[-1] - i[0])
+
+
+def dac1_timing(time, current, clock):
+    """DAC1's charge-equivalent time after each falling clock edge of the step run.
+
+    The first edge turns DAC1 down (x2 below the trip point), the second up.
+    clock is the clock pin over the supply.
+    """
+    falls = [time[k] + (time[k + 1] - time[k]) * (clock[k] - 0.5) / (clock[k] - clock[k + 1])
+             for k in numpy.flatnonzero((clock[:-1] >= 0.5) & (clock[1:] < 0.5))]
+    if len(falls) != 2:
+        raise Failed(f"the step run's clock falls {len(falls)} times, not twice")
+    found = {}
+    for name, fall, towards in (("dac1_after_fall_down", falls[0], -1), ("dac1_after_fall_up", falls[1], 1)):
+        start, end = fall + DAC_WINDOW[0], fall + DAC_WINDOW[1]
+        change = numpy.interp(end, time, current) - numpy.interp(start, time, current)
+        if numpy.sign(change) != towards * numpy.sign(current[0]):
+            raise Failed(f"DAC1 does not turn {name.rsplit('_', 1)[1]} after the falling clock edge at {fall:.4g} s")
+        found[name] = charge_time(time, current, start, end) - fall
+    return found
+
+
 def sane(found):
     for name, (low, high) in SANITY.items():
         if not low <= found[name] <= high:
@@ -450,12 +487,13 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
                      f"outside R_in's {thermal:.4g} and noise_v")
     found["noise_additive_v"] = additive
 
-    # first integrator after the DAC edges
-    time, step = read_pairs(folder / "step.txt", 3)
+    # first integrator after the quantizer's DAC edges
+    time, step = read_pairs(folder / "step.txt", 4)
     found["x1_peak_step"] = peak(time, step[:, 0], STEP_AT, STEP_END)
     current = step[:, 2]
     high, low = current[time < STEP_AT * 0.95].mean(), current[(time > STEP_BACK - 3e-9) & (time < STEP_BACK)].mean()
     found.update(spike_fit(time, step[:, 1], 2 * (current - low) / (high - low) - 1, found))
+    found.update(dac1_timing(time, current, step[:, 3]))
 
     sane(found)
     return found

@@ -2,12 +2,13 @@
 # ----------------------------------------------------------------------------
 # long_record.sh  Long sine records of the transistor modulator
 # ----------------------------------------------------------------------------
-# Usage: tools/long_record.sh RUN_DIR OUT_DIR [CORNERS] [RECORD] [RELTOL]
+# Usage: tools/long_record.sh RUN_DIR OUT_DIR [CORNERS] [RECORD] [RELTOL] [BIN]
 #   RUN_DIR  the tt folder of the sine bench that signoff sim leaves
 #            (build/signoff/alfdelta/spec/sine/tt, holding run.sp and cells.spice)
 #   CORNERS  of tt ss_hot ss_cold ff_cold, with commas (default tt,ss_hot,ff_cold)
-#   RECORD   cycles after settling (default 8192), tone at bin 13
+#   RECORD   cycles after settling (default 8192)
 #   RELTOL   default 2e-4
+#   BIN      the tone's bin in the record (default 13)
 # Each corner runs in its own folder on one ngspice thread, side by side, and
 # leaves states.txt (x1, x2, dout, clk) and hidden.txt (summing node, C2) for
 # tools/records.py. An 8192-cycle record takes 70 to 95 CPU-minutes.
@@ -18,6 +19,7 @@ out=$(mkdir -p "$2" && cd "$2" && pwd)
 corners=${3:-tt,ss_hot,ff_cold}
 record=${4:-8192}
 reltol=${5:-2e-4}
+bin=${6:-13}
 
 [ -f "$run/run.sp" ] && [ -f "$run/cells.spice" ] || { echo "long_record: $run is not a sine run folder" >&2; exit 2; }
 init=$run
@@ -43,13 +45,13 @@ for corner in ${corners//,/ }; do
   cp "$run/cells.spice" "$folder/"
   sed -e "$swap" \
       -e "s/^\.param record .*/.param record   = $record/" \
-      -e "s/^\.param tone_bin .*/.param tone_bin = 13/" \
+      -e "s/^\.param tone_bin .*/.param tone_bin = $bin/" \
       -e "s/^\.option reltol=.*/.option reltol=$reltol/" \
       -e 's/^\.save v(dout)$/.save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.xgmc.capp) v(xdut.xgmc.capn)/' \
       -e '/^linearize/d' \
       -e 's/^wrdata dout.txt v(dout)$/let x1 = v(xdut.x1p) - v(xdut.x1n)\nlet x2 = v(xdut.x2p) - v(xdut.x2n)\nlet vs = v(xdut.sump) - v(xdut.sumn)\nlet vc = v(xdut.xgmc.capp) - v(xdut.xgmc.capn)\nwrdata states.txt x1 x2 v(dout) v(clk)\nwrdata hidden.txt vs vc/' \
       "$run/run.sp" > "$folder/run.sp"
-  for line in "^\.param record   = $record" "^\.option reltol=$reltol" "^wrdata hidden.txt" "^\.save v(dout) v(clk)"; do
+  for line in "^\.param record   = $record" "^\.param tone_bin = $bin" "^\.option reltol=$reltol" "^wrdata hidden.txt" "^\.save v(dout) v(clk)"; do
     grep -q "$line" "$folder/run.sp" || { echo "long_record: the sine deck has no line to make '$line'" >&2; exit 2; }
   done
 done

@@ -61,7 +61,7 @@ DC_MEAN            = ROOT / "benches" / "dc_mean.sp"
 
 SCALARS     = ("r_in", "c1", "c_sum", "ota_gain", "ota_pole_hz", "i1", "g_out", "r_z", "c2", "c_x2", "i2",
                "q_trip", "dac_rise", "dac_fall", "offset", "noise_v", "gain_noise", "jitter_rms",
-               "dac1_shift", "spike_tau1", "spike_amp1", "spike_tau2", "spike_amp2", "spike_tau3", "spike_amp3")
+               "dac1_shift", "dac1_lag_up", "dac1_lag_down", "spike_tau1", "spike_amp1", "spike_tau2", "spike_amp2", "spike_tau3", "spike_amp3")
 TABLES      = ("gm", "delay", "trim")
 
 
@@ -108,6 +108,16 @@ def parameters(folder, header, netlist, search=True, balances=None, between=Fals
 
     values.update(q_trip=curve["q_trip"], dac_rise=curve["dac_rise"], dac_fall=curve["dac_fall"],
                   delay=curve["delay"], curve_points=curve["points"])
+
+    # DAC1 on the top cell's own bias, behind the integrator, against the
+    # quantizer testbench's DAC at the same 100 mV. The curve's delay runs
+    # from the rising clock edge, half its period before the falling one.
+    half = quantizer_curve.PERIOD / 2
+    (low_input, low_delay), (high_input, high_delay) = curve["delay"][0], curve["delay"][-1]
+    if not (math.isclose(low_input, -0.1, rel_tol=1e-3) and math.isclose(high_input, 0.1, rel_tol=1e-3)):
+        raise Failed(f"the delay table spans {low_input:.4g} V to {high_input:.4g} V, not -0.1 V to 0.1 V")
+    values["dac1_lag_down"] = values.pop("dac1_after_fall_down") - (low_delay - half)
+    values["dac1_lag_up"] = values.pop("dac1_after_fall_up") - (high_delay - half)
 
     offset, trim = calibration.offset_and_trim(*balances)
     values.update(offset=float(offset), trim=[(code, float(shift)) for code, shift in enumerate(trim)])
