@@ -219,8 +219,17 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        (tests/faults/model_rz_low.patch and model_gm_high.patch), each
        failed model_agreement in ``signoff sim signoff/alfdelta.toml
        agreement --corner tt,ff_cold``: 17.4% and 12.6%, and 53.6% and
-       28.4%, against 11.1% and 9.2% unpatched.
-     - agreement bench (model_agreement, model_agreement_x1)
+       28.4%, against 11.1% and 9.2% unpatched. Long records then showed
+       DAC1 switching later in the loop than in the quantizer testbench, by
+       up to 58 ps at ss_hot, so the step run now lets the quantizer drive
+       DAC1 from the top cell's own bias, and the model takes DAC1's lag on
+       each side from it (design failures, section 7.11). A copy of the
+       sources of commit 463e8de with the step run's second decision on the
+       same side as its first (tests/faults/step_one_side.patch) stopped the
+       model bench in ``signoff sim signoff/alfdelta.toml model --corner
+       tt``: "the step run's DAC state crosses zero 1 times, not twice".
+     - agreement bench (model_agreement, model_agreement_x1); the model
+       bench's step run at every corner
    * - M4
      - model_delay compares a Python copy of the model's interpolation with
        points of the same ngspice run, so the model's own delay path is never

@@ -385,7 +385,7 @@ def calibration_figures(folder, header, netlist):
     parameter_file = folder / "model.txt"
     write_parameters(parameter_file, values)
     image = compile_model(folder, CAL_BENCH, "calibration")
-    code, time_ns = calibrate(folder, image, parameter_file, int(os.environ.get("SIGNOFF_SEED", SEED)))
+    code, time_ns = calibrate(folder, image, parameter_file, int(os.environ.get("SIGNOFF_SEED") or SEED))
     figures.update(offset_mv=abs(offset + trim[code]) * 1e3, cal_time_ms=time_ns * 1e-6, cal_code=code)
     return figures
 
@@ -413,7 +413,8 @@ def model_figures(folder, header, netlist):
     for level, ratio in zip(LEVELS, ratios):
         figures[f"sndr_at_{-level}_dbfs_db"] = ratio
     for name in ("i1", "i2", "r_in", "c1", "ota_gain", "ota_pole_hz", "r_z", "c2", "noise_v",
-                 "gain_noise", "dac_rise", "dac_fall", "q_trip", "offset", "dac1_shift", "spike_peak"):
+                 "gain_noise", "dac_rise", "dac_fall", "q_trip", "offset", "dac1_shift", "dac1_lag_up",
+                 "dac1_lag_down", "spike_peak"):
         figures[f"parameter_{name}"] = values[name]
     return figures
 
