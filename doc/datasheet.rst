@@ -147,7 +147,7 @@ the sign-off combine them as listed in section 4.
 ==============
 
 The figures below come from ``signoff run signoff/alfdelta.toml`` as
-``.ci/run`` made it in a fresh clone of commit b7f46ca, which ended in
+``.ci/run`` made it in a fresh clone of commit 9969c1a, which ended in
 SIGNOFF PASS. The four corners of that run are listed first.
 
 .. list-table::
@@ -213,10 +213,10 @@ every corner where it is held. The margin is taken from the worst figure.
    * - SNDR, -6 dBFS, 98.6 kHz, 2^16 cycles, 5 ps jitter, noise (dB)
      - ≥ 62
      - 
-     - 63.35
-     - 65.15
+     - 64.02
+     - 64.74
      - 
-     - 1.35
+     - 2.02
      - model
    * - Supply power while converting (mW)
      - ≤ 1.2
@@ -359,14 +359,14 @@ The rows that the design adds are listed below, from the same run.
      - 9.2
    * - Model replayed on transistor decisions, rms error of x1 (%)
      - ≤ 4
-     - 2.40
+     - 2.39
      -
      -
      - 2.55
 
-The stretch rows are printed and gate nothing. The model gives 63.35 dB and
-65.15 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
-71.42 dB and 74.05 dB against 72 dB.
+The stretch rows are printed and gate nothing. The model gives 64.02 dB and
+64.74 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
+71.12 dB and 73.51 dB against 72 dB.
 
 5. Conversion, power and noise
 ==============================
@@ -384,7 +384,7 @@ transient) are plotted below.
 
 .. image:: spectrum.png
 
-At the two other corners, ``make model-corners`` on commit b7f46ca gave the
+At the two other corners, ``make model-corners`` on commit 9969c1a gave the
 figures below. The specification holds SNDR at the slow corner only, so
 these are reported.
 
@@ -395,17 +395,17 @@ these are reported.
      - SNDR
      - Dynamic range
    * - tt
-     - 63.79 dB
-     - 72.75 dB
+     - 64.80 dB
+     - 73.34 dB
    * - ff_cold
-     - 59.47 dB
-     - 71.36 dB
+     - 59.92 dB
+     - 72.42 dB
 
 At ff_cold the RC products are about 19% below typical (k = 0.81), which
 sets the loop's coefficients low. The design review's estimate for that
-corner was 63.7 dB of SQNR. On a noise-free record of 8192 cycles the
-transistors give 59.96 dB there and the model 60.17 dB (model description,
-section 5).
+corner was 63.7 dB of SQNR. On three noise-free records of 8192 cycles the
+transistors give 60.45 dB there on average and the model 59.40 dB (model
+description, section 5).
 
 5.1 Power
 ---------
@@ -450,8 +450,8 @@ and ss_cold and of ``make model-corners`` at tt and ff_cold.
 The noise budget was 43 nV/√Hz for everything. The tail's noise comes from
 the bias filter's 200 kohm resistor on the pMOS mirror gates (design
 failures, section 7.3). At a -6 dBFS tone it is about 70 nV/√Hz at the input,
-and at ss_hot noise and jitter together take the model's SNDR from 66.58 dB
-to 63.35 dB (2^16 cycles, the noise-free run outside CI with the parameter
+and at ss_hot noise and jitter together take the model's SNDR from 67.10 dB
+to 64.02 dB (2^16 cycles, the noise-free run outside CI with the parameter
 file of the same run).
 
 
@@ -523,10 +523,10 @@ the same run.
      - 0.097 mV to 0.649 mV
      -
    * - Offset after calibration, largest magnitude
-     - 0.450 mV
+     - 0.442 mV
      - ≤ 0.5 mV
    * - Offset after calibration, mean magnitude
-     - 0.194 mV
+     - 0.164 mV
      -
    * - Calibration time from reset
      - 0.492 ms in every sample
@@ -568,7 +568,7 @@ times as below, from the flow of the same run.
 The real-number model and its parameters are described in the model
 description. Replayed on a transistor record's decisions at tt and ff_cold,
 its x2 differs from the transistors' by 11.1% and 9.2% of its rms (limit
-14%) and its x1 by 2.40% and 2.55% (limit 4%). Its own delay path matches
+14%) and its x1 by 2.39% and 2.55% (limit 4%). Its own delay path matches
 the extracted quantizer within 1.32 ps (limit 20 ps). The quantizer's delay
 against input, extracted and from the model's delay path, is plotted below
 for every corner.

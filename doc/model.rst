@@ -138,9 +138,10 @@ and a value that its run cannot give stops the bench. The table lists the runs.
      - calibration testbench, DC balances of every code
      - input-referred, against the middle code
 
-The fitted transient at tt has time constants of 0.19 ns, 0.38 ns and
-0.75 ns, peaks at 43 mV about 1 ns after the edge, and fits the run within
-2.2 mV rms. DAC1's delay is listed for each corner in section 6.
+The fitted transient at tt (``make model-corners`` on commit 9969c1a) has
+time constants of 0.19 ns, 0.38 ns and 0.75 ns, peaks at 43 mV about 1 ns
+after the edge, and fits the run within 2.0 mV rms. DAC1's delay and lags
+are listed for each corner in section 6.
 
 4. Agreement with the transistors
 =================================
@@ -192,7 +193,8 @@ The limit of 14% for x2 lies 2.9 points above the fitted model's worst
 corner, and below R_z at 0.65 at tt and the gm-C stage 20% strong at both
 corners, so both planted errors fail the row (design review, M1). x1 is held to 4%
 against 2.40% and 2.55% in the CI run of commit b7f46ca, where x2 gave 11.1%
-and 9.2%. x1 carries the first integrator, DAC1 and the edge transient,
+and 9.2%, and 2.39% and 2.55% with DAC1's lags in the CI run of commit
+9969c1a, where x2 gave 11.1% and 9.2% again. x1 carries the first integrator, DAC1 and the edge transient,
 which x2 then integrates.
 
 What remains of x2's error, 5% to 8% a cycle, comes from the x2 node's
@@ -204,111 +206,133 @@ stage's response to the dip is not quite that of its DC slope.
 ===============
 
 The sine testbench's circuit was run for 8192 cycles at tt, ss_hot and
-ff_cold, with the tone at bin 13 (101.6 kHz, -6 dBFS) and reltol 2e-4, by
-the deck changes of ``tools/long_record.sh`` on the sine run of commit
-746b402 (the circuit has not changed since), before the script also saved
-the summing node and C2, which leave the solution unchanged. Each took 63 to
-65 CPU-minutes, and none stopped. ``tools/records.py`` reads each record's
-decisions and runs the model, without noise or jitter, on the same stimulus
-and record with the parameter file that the model bench wrote at that corner.
+ff_cold at -6 dBFS and reltol 2e-4, three times: with the tone at bin 13
+(101.6 kHz), by the deck changes of ``tools/long_record.sh`` on the sine run
+of commit 746b402, 63 to 65 CPU-minutes each; and at bins 11 and 17
+(86.0 kHz and 132.8 kHz) by ``tools/long_record.sh`` itself on the sine run
+folder of ``signoff sim signoff/alfdelta.toml sine``, whose netlist is the
+same file, 90 to 93 CPU-minutes each while they shared the machine. None
+stopped. ``tools/records.py`` reads each record's decisions and runs the
+model, without noise or jitter, on the same stimulus and record with the
+parameter file that the model bench wrote at that corner. The model of
+commit 4147735 ran with that commit's parameter files, and the model of
+commit 9969c1a with the files of its CI run (ss_hot) and of ``make
+model-corners`` (tt, ff_cold), whose DAC1 lags are listed in section 6.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, tone bin
      - Transistors
-     - Model before the mending
-     - Model after it
-     - Difference
-     - Model over ±10 uV and ±20 uV of amplitude
-   * - tt
+     - Model, 4147735
+     - Model, 9969c1a
+     - Difference, 9969c1a
+   * - tt, 11
+     - 69.86 dB
+     - 68.09 dB
+     - 69.55 dB
+     - -0.31 dB
+   * - tt, 13
      - 66.90 dB
-     - 68.83 dB
      - 65.91 dB
-     - -0.99 dB
-     - 65.9 to 69.4 dB
-   * - ss_hot
+     - 67.68 dB
+     - +0.78 dB
+   * - tt, 17
+     - 68.28 dB
+     - 67.48 dB
+     - 68.00 dB
+     - -0.28 dB
+   * - ss_hot, 11
+     - 68.60 dB
+     - 66.34 dB
+     - 67.85 dB
+     - -0.75 dB
+   * - ss_hot, 13
      - 66.77 dB
-     - 65.11 dB
      - 65.53 dB
-     - -1.24 dB
-     - 64.0 to 67.1 dB
-   * - ff_cold
-     - 59.96 dB
+     - 65.22 dB
+     - -1.55 dB
+   * - ss_hot, 17
+     - 67.78 dB
+     - 65.67 dB
+     - 66.19 dB
+     - -1.59 dB
+   * - ff_cold, 11
      - 61.03 dB
+     - 61.38 dB
+     - 58.38 dB
+     - -2.65 dB
+   * - ff_cold, 13
+     - 59.96 dB
      - 60.17 dB
-     - +0.21 dB
-     - 58.0 to 60.9 dB
+     - 59.21 dB
+     - -0.75 dB
+   * - ff_cold, 17
+     - 60.37 dB
+     - 59.64 dB
+     - 60.62 dB
+     - +0.25 dB
 
-The model after the mending used the parameter files of ``signoff sim
-signoff/alfdelta.toml model --corner tt,ss_hot,ff_cold`` on commit 4147735.
-Commit b7f46ca shortened the step run, which moved DAC1's delay at tt from
-140 ps to 162 ps, and was not run on the records.
-The figures before the mending are the model of commit 746b402 on the same
-stimulus and record, with the parameter files of that commit's model bench
-at each corner. Earlier records of the same stimulus at reltol 5e-4 gave the
-transistors 66.27, 69.63 and 62.24 dB, so the solver's tolerance alone moved
-their SNDR at ss_hot and ff_cold by 2.9 dB and 2.3 dB.
+Over the three records of each corner the model of commit 9969c1a is
++0.06 dB from the transistors at tt, -1.30 dB at ss_hot and -1.05 dB at
+ff_cold, against -1.19 dB, -1.87 dB and -0.06 dB for commit 4147735. The
+model of commit 746b402, before the mending, gave 68.83, 65.11 and 61.03 dB
+on the bin-13 stimulus. On that stimulus the model is within 1 dB of the
+transistors at tt and ff_cold and 1.55 dB low at ss_hot, where it was
+1.24 dB low at commit 4147735. At ss_hot it errs low on all three records,
+by 0.75 dB to 1.59 dB, so the difference there is the model's and not one
+record's: the SNDR row, which the sign-off holds at ss_hot and ss_cold on
+the model, errs on the safe side. The model's own SNDR on one stimulus moves
+by up to 2.3 dB when the amplitude changes by 20 uV (65.22 to 67.54 dB at
+ss_hot on bin 13, five amplitudes 10 uV apart), so one record fixes a
+difference only to about ±1.5 dB. Every record's SNDR is set by the
+in-band floor. Earlier records of the bin-13 stimulus at reltol 5e-4 gave
+the transistors 66.27, 69.63 and 62.24 dB (design failures, section 7.9).
 
-On the same stimulus the model is within 1 dB of the transistors at tt and
-ff_cold, and 1.24 dB low at ss_hot. An 8192-cycle record holds 64 bins in
-band, and the model's own SNDR moves by up to 3.5 dB when the amplitude
-changes by 20 uV, so one record of each side fixes the difference only to
-about ±1.5 dB. Every record's SNDR is set by the in-band floor.
+The agreement within 1 dB that the model was asked for is met at tt and
+ff_cold on the bin-13 stimulus but not at ss_hot, after three recorded
+attempts: the mending of commit 4147735 (-1.24 dB, the best), DAC1's lags
+of commit 9969c1a (-1.55 dB), and DAC2's lags from the same step run,
+tried on a copy and not kept (design failures, section 7.12). It stands on
+the pending list with its best figure.
 
-The transistors' HD2 is -79.9, -84.7 and -81.4 dBc. The model's is -80.9 and
--78.7 dBc at tt and ff_cold, and -72.3 dBc at ss_hot. At ss_hot it comes from
-the delay table, whose two sides differ by 10 ps there: with the table's mean
-on both sides the model's HD2 falls to -89 to -96 dBc on the same stimulus
-and its SNDR rises by about 1 dB. The transistors' loop does not show that
-difference. Replayed on the 512-cycle record at ss_hot (below), the model's
-x1 after rising DAC edges and after falling ones puts its rising edges 12 ps
-early against its falling ones. A run of the quantizer and both DACs on the
-loop's own bias cell, with the summing nodes held at 0.6 V (outside CI, on
-the netlists of commit 20f07ca), kept the 11 ps, so it is the first
-integrator in the loop that evens the two out, which the model's symmetric
-edge transient does not. The table is kept as measured, which errs low at
-ss_hot, where the sndr row holds.
+The transistors' HD2 at ss_hot is -86.4, -84.7 and -84.5 dBc on the three
+records. The model of commit 4147735 gave -74.5, -72.3 and -73.3 dBc,
+because the delay curve's two sides differ by 10 ps there and the model
+timed DAC1 by them. In the loop DAC1's two sides come within 3 ps of each
+other (design failures, section 7.11), and with DAC1's lags from the step
+run the model gives -87.3, -83.3 and -77.5 dBc.
 
-The same replay times the model's DAC against the transistors' from the mean
-error of x1 after rising and after falling edges. The model's DAC1 charge
-lands 7 ps to 10 ps late at tt, 114 ps to 126 ps early at ss_hot and 41 ps to
-46 ps late at ff_cold. The run on the loop's bias put the DAC1 charge 18 ps,
-40 ps and -13 ps to -22 ps from the quantizer testbench's, whose DAC tails
-are ideal current sources. That accounts for the sign at every corner but
-for only a third of the size at ss_hot and ff_cold. The rest lies in the
-first integrator's response, which the step run drives with ideal 100 ps
-edges. This is the largest difference known to remain, and it bears most at
-ss_hot.
+What remains at ss_hot is not found. Replayed on the 512-cycle record at
+ss_hot (below), x1 after rising and after falling DAC edges still differs
+from the transistors' by +0.64 mV and -0.69 mV on average (-0.32 mV and
++0.27 mV at tt, -0.60 mV and +0.58 mV at ff_cold), against +0.91 mV and
+-1.01 mV before DAC1's lags. The fitted edge transient's slowest
+exponential (1.47 ns at ss_hot against 0.75 ns at tt) still adds about
+1.2 mV to x1 at the next sampling edge there, so the transient's tail is
+one place to look.
 
 The replay of the first 512 cycles of records of the same kind (the same
-deck with a record of 512 cycles, so a tone of 1.63 MHz) shows where the
-mending acted, with the same parameter files. The table gives the one-cycle
-figures (restart every cycle).
+deck with a record of 512 cycles, so a tone of 1.63 MHz) shows where each
+change acted, with the parameter files of each commit. The table gives the
+one-cycle figures (restart every cycle) before the mending (746b402), after
+it (4147735) and with DAC1's lags (9969c1a).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - x1, before
-     - x1, after
-     - x2, before
-     - x2, after
+     - x1: 746b402, 4147735, 9969c1a
+     - x2: 746b402, 4147735, 9969c1a
    * - tt
-     - 2.09%
-     - 0.39%
-     - 10.8%
-     - 8.0%
+     - 2.09%, 0.39%, 0.51%
+     - 10.8%, 8.0%, 8.0%
    * - ss_hot
-     - 5.77%
-     - 1.66%
-     - 23.7%
-     - 11.6%
+     - 5.77%, 1.66%, 1.21%
+     - 23.7%, 11.6%, 11.4%
    * - ff_cold
-     - 0.63%
-     - 0.50%
-     - 5.6%
-     - 5.2%
+     - 0.63%, 0.50%, 0.53%
+     - 5.6%, 5.2%, 5.2%
 
 Before the mending, x1 was off by 1.8 mV, 3.5 mV and 0.75 mV at the next
 edge after every DAC edge, and x2 by 8 mV to 12 mV. The lasting part of x1's
@@ -320,7 +344,7 @@ x1 through the gm-C stage (design failures, sections 7.5 and 7.6).
 
 The model's figures and its main parameters at each corner are listed below,
 from the model, model_delay and agreement benches of the CI run of commit
-b7f46ca. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles
+9969c1a. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles
 with noise and jitter, and the dynamic range from tones of -70 to -20 dBFS
 over 2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where
 the specification holds SNDR. The tt and ff_cold columns come from
@@ -335,15 +359,15 @@ the specification holds SNDR. The tt and ff_cold columns come from
      - ss_cold
      - ff_cold
    * - SNDR (dB)
-     - 63.79
-     - 63.35
-     - 65.15
-     - 59.47
+     - 64.80
+     - 64.02
+     - 64.74
+     - 59.92
    * - Dynamic range (dB)
-     - 72.75
-     - 71.42
-     - 74.05
-     - 71.36
+     - 73.34
+     - 71.12
+     - 73.51
+     - 72.42
    * - R_in (kohm), C1 (pF)
      - 19.99, 4.00
      - 22.33, 4.40
@@ -380,17 +404,22 @@ the specification holds SNDR. The tt and ff_cold columns come from
      - 182, 140
      - 158, 22
    * - Edge transient peak (mV), DAC1 delay (ps)
-     - 43.1, 162
-     - 45.5, 141
-     - 38.0, 144
-     - 40.6, 67
+     - 43.0, 140
+     - 45.4, 126
+     - 37.8, 134
+     - 40.2, 53
+   * - DAC1 lag towards +1, towards -1 (ps)
+     - 20.3, 22.9
+     - 53.6, 47.4
+     - 22.4, 17.2
+     - 8.3, 15.1
    * - Delay path against the extracted curve (ps)
      - 0.33
      - 1.32
      - 0.23
      - 0.33
    * - Replay error of x2 and x1 (%)
-     - 11.1, 2.40
+     - 11.1, 2.39
      -
      -
      - 9.2, 2.55
@@ -421,8 +450,12 @@ against the loop's own figures.
 - The 3% to 6% shortfall of the x2 node's current between DAC edges
   (section 4).
 - DAC2's own timing in the loop. DAC2 is timed by the quantizer testbench's
-  curve; its current into the moving x2 node was not separated from the
-  node's own current in the step run, so its lag is not known.
+  curve. Its differential current into the step run's held x2 nodes
+  carries a spike of 6 and 10 times its own current at the two edges at
+  ff_cold, of one sign whichever way it turns, so its charge-equivalent lag
+  came out at
+  -106 ps to +456 ps and depends on the side at which x2 is held (design
+  failures, section 7.12).
 - Common-mode behaviour, and the gm-C stage's output current against x2
   beyond the leak g_out.
 - The noise of the gm-C stage and the quantizer, which reaches the input

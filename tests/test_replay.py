@@ -74,6 +74,24 @@ def test_garbled_record_fails(tmp_path, text):
         replay.read_record(path)
 
 
+def test_points_that_print_at_one_time_keep_the_later(tmp_path):
+    time = numpy.arange(0, 20 * PERIOD, PERIOD / 100)
+    time[500] = time[499]
+    x1 = numpy.arange(len(time), dtype=float)
+    write_columns(tmp_path / "states.txt", time, x1, time, time, clock(time))
+    record = replay.read_record(tmp_path / "states.txt")
+    assert len(record["time"]) == len(time) - 1
+    assert 500.0 in record["x1"] and 499.0 not in record["x1"]
+
+
+def test_time_that_falls_fails(tmp_path):
+    time = numpy.arange(0, 20 * PERIOD, PERIOD / 100)
+    time[500] = time[498]
+    write_columns(tmp_path / "states.txt", time, time, time, time, clock(time))
+    with pytest.raises(replay.Failed, match="does not rise"):
+        replay.read_record(tmp_path / "states.txt")
+
+
 def test_missing_record_fails(tmp_path):
     with pytest.raises(replay.Failed):
         replay.read_record(tmp_path / "none.txt")

@@ -42,8 +42,12 @@ def read_columns(path, names):
         raise Failed(f"{path}: expected time and value of {', '.join(names)} on each line")
     if not numpy.all(numpy.isfinite(table)):
         raise Failed(f"{path}: a value is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+    steps = numpy.diff(table[:, 0])
+    if numpy.any(steps < 0):
         raise Failed(f"{path}: time does not rise")
+    # Two solver points closer than the printed digits share a time; the
+    # later one is kept.
+    table = table[numpy.append(steps > 0, True)]
     columns = {"time": table[:, 0]}
     columns.update((name, table[:, 2 * index + 1]) for index, name in enumerate(names))
     return columns

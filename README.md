@@ -24,10 +24,13 @@ which gives the direct path without a third DAC.
 ## 1. Results
 
 The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit b7f46ca, at the four corners of the
+`.ci/run` made in a fresh clone of commit 9969c1a, at the four corners of the
 configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
-whole `.ci/run`, with the runs of the two drawn cells beside it, took 23
-minutes on 8 cores and 148.7 CPU-minutes (user and system time). The
+whole `.ci/run` of commit b7f46ca, with the runs of the two drawn cells
+beside it, took 23 minutes on 8 cores and 148.7 CPU-minutes (user and system
+time); the run of commit 9969c1a shared the machine with long transistor
+records, so its 208.9 CPU-minutes measure the sharing, and the closing note
+of each landing gives the time of a run alone. The
 quantizer and both DAC switches were simulated from their extracted layouts,
 and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
 estimated wire loads. Model figures come from the real-number model with
@@ -39,7 +42,7 @@ gives every corner.
 |---|---|---|---|---|
 | mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (tt, -50%) | all | extracted quantizer |
 | SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 67.2 dB | tt | extracted quantizer |
-| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 63.35 dB (ss_hot) | ss_hot, ss_cold | model |
+| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 64.02 dB (ss_hot) | ss_hot, ss_cold | model |
 | supply power while converting | at most 1.2 mW | 0.526 mW | tt | extracted quantizer |
 | start-up, bias and both common modes settled | at most 10 us | 6.08 us (ss_cold) | all | extracted quantizer |
 | clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.0006% (ss_hot) | all | extracted |
@@ -51,15 +54,15 @@ gives every corner.
 | reference loop phase margin | at least 45° | 61.3° (ff_cold) | all | schematic |
 | trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
 | untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.106 (offset sigma 1.38 mV) | tt | extracted quantizer |
-| offset after calibration, 30 samples | at most 0.5 mV | 0.450 mV | tt | model with transistor offsets and trim steps |
+| offset after calibration, 30 samples | at most 0.5 mV | 0.442 mV | tt | model with transistor offsets and trim steps |
 | calibration finished after reset | at most 1 ms | 0.492 ms | tt | model and logic in Icarus |
 | model delay curve against the extracted quantizer | within 20 ps | 1.32 ps (ss_hot) | all | model, extracted |
 | calibration logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | logic around the model |
 | calibration logic slack, slow and fast corners, 5% derate | setup and hold at least 0 | 1.442 ns, 0.128 ns | one run | routed block |
 | router violations | 0 | 0 | one run | routed block |
 
-The stretch rows gate nothing: the model gives 63.35 dB of SNDR against 68 dB
-and 71.42 dB of dynamic range against 72 dB at ss_hot. The project adds rows
+The stretch rows gate nothing: the model gives 64.02 dB of SNDR against 68 dB
+and 71.12 dB of dynamic range against 72 dB at ss_hot. The project adds rows
 for the design review's cases. The least Vds of the OTA input pair is 0.21 V
 (ss_cold), of the gm-C tails 0.32 V (ss_cold) and of the gm-C pair over the
 combined x1 and x2 swing 0.29 V (ss_hot), against 0.1 V. After a 1 ms supply
@@ -68,7 +71,10 @@ pass gate forced to the supply it reaches 80% in 3.4 us at most. Replayed on
 the decisions of a transistor record at tt and ff_cold, the model's x2
 differs from the transistors' by 11.1% of its rms at most (limit 14%) and
 its x1 by 2.55% (limit 4%).
-`signoff/pending` is empty. The three planted faults of the modulator
+`signoff/pending` holds one row of the project's own: the model's noise-free
+SNDR is 1.55 dB under the transistors' at ss_hot on the long record that it
+is held to, where within 1 dB was asked (model description, section 5). The
+three planted faults of the modulator
 configuration (a reference compensation digit, a tenfold R_z, a sign slip in
 the logic's last comparison) were all caught.
 
