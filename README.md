@@ -71,9 +71,11 @@ pass gate forced to the supply it reaches 80% in 3.4 us at most. Replayed on
 the decisions of a transistor record at tt and ff_cold, the model's x2
 differs from the transistors' by 11.1% of its rms at most (limit 14%) and
 its x1 by 2.55% (limit 4%).
-`signoff/pending` holds one row of the project's own: the model's noise-free
+`signoff/pending` holds two rows of the project's own: the model's noise-free
 SNDR is 1.55 dB under the transistors' at ss_hot on the long record that it
-is held to, where within 1 dB was asked (model description, section 5). The
+is held to, where within 1 dB was asked (model description, section 5), and
+the whole `.ci/run` took 163 to 172 CPU-minutes on its two runs of commit
+6af051a, over the 150 asked. The
 three planted faults of the modulator
 configuration (a reference compensation digit, a tenfold R_z, a sign slip in
 the logic's last comparison) were all caught.
