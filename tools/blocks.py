@@ -70,6 +70,8 @@ SANITY = {
     "noise_v":      (1e-9,    20e-6),
     "x1_peak_step": (0.1e-3,  1.0),
     "dac1_shift":   (-1e-9,   1e-9),
+    # DAC1's charge after the falling clock edge: after the edge, and well
+    # inside the 7.8 ns before the next rising one
     "dac1_after_fall_down": (0, 3e-9),
     "dac1_after_fall_up":   (0, 3e-9),
 }
