@@ -11,9 +11,9 @@ LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 PYTHON    ?= python3
 RUN       ?= build/signoff/alfdelta
 
-.PHONY: all deps plot-deps netlist layout flow plots datasheet-plots test signoff check model-corners demo clean
+.PHONY: all deps plot-deps netlist layout model flow plots datasheet-plots test signoff check model-corners demo clean
 
-all: netlist layout
+all: netlist layout model
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -42,6 +42,32 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
 	@test -s build/layout/$*/$*.gds || { echo "$@: no GDS, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# ----------------------------------------------------------------------------
+# The model's simulators from Verilator
+# ----------------------------------------------------------------------------
+
+# The real-number model with each of its testbenches, compiled once for all
+# the benches and tests that run it (tools/simulator.py). The calibration
+# logic's own bench stays in Icarus, because it checks four-state values.
+MODEL_BUILT := build/model/tone build/model/delay build/model/replay build/model/calibration
+
+model: $(MODEL_BUILT)
+
+TOP_tone        := model_tb
+TOP_delay       := delay_tb
+TOP_replay      := replay_tb
+TOP_calibration := calibration_tb
+
+build/model/tone:        benches/model_tb.sv
+build/model/delay:       benches/delay_tb.sv
+build/model/replay:      benches/replay_tb.sv
+build/model/calibration: rtl/cal.sv benches/calibration_tb.sv
+
+$(MODEL_BUILT): build/model/%: model/alfdelta_model.sv
+	@rm -rf build/model/$*.obj && mkdir -p build/model
+	verilator --binary --timing --sched-zero-delay -j 1 --Mdir build/model/$*.obj --top-module $(TOP_$*) \
+	    -o $(abspath $@) $^ > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Calibration logic through ORFS
@@ -78,13 +104,13 @@ deps:
 plot-deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
-test: deps netlist
+test: deps netlist model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole. They run side by side, so the drawn
 # cells take the cores that the modulator's sine record leaves idle, and each
 # log is printed once its run ends.
-signoff: netlist layout
+signoff: netlist layout model
 	@mkdir -p build/log; runs=; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
@@ -99,11 +125,11 @@ check: test signoff
 # The model at the corners that no row of the sign-off runs it at, for the
 # spread of the loop coefficients (design review R6); results recorded in
 # the model description
-model-corners: netlist layout
+model-corners: netlist layout model
 	signoff sim signoff/alfdelta.toml model --corner tt,ff_cold -j 2 --out build/model_corners
 
 # The modulator converting a tone at typical, with its SNDR and power
-demo: deps netlist layout
+demo: deps netlist layout model
 	signoff sim signoff/alfdelta.toml sine power --corner tt
 
 clean:

@@ -36,7 +36,7 @@ module model_tb;
         void'($value$plusargs("amplitude=%f", amplitude));
         void'($value$plusargs("dc=%f", level));
         void'($value$plusargs("code=%d", code));
-        trim = code;
+        trim = 6'(code);
         frequency = tone_bin / (record * PERIOD);
         forever begin
             vin = level + amplitude * $sin(2.0 * PI * frequency * ($realtime + PERIOD / CUTS / 2.0));

@@ -496,7 +496,7 @@ an asynchronous reset, 84 flip-flops and a 24-bit signed sum.
 
 Each of 30 mismatch samples at tt takes its untrimmed offset and its trim
 steps from DC operating points of the transistor front end, and then the
-model with those figures is calibrated by the logic in Icarus, with noise and
+model with those figures is calibrated by the logic in Verilator, with noise and
 jitter. The offset after calibration is the sample's own offset with the
 final code's trim shift. The figures below come from the calibration bench of
 the same run.

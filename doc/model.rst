@@ -9,8 +9,11 @@ alfdelta loop model
 1. Equations
 ============
 
-The model (``model/alfdelta_model.sv``) is real-number SystemVerilog that Icarus
-runs. It holds the loop as five states, all differential except where a side
+The model (``model/alfdelta_model.sv``) is real-number SystemVerilog. ``make
+model`` compiles it with each of its testbenches in Verilator, once, for every
+bench and test that runs it; Icarus gives the same bits from the same sources,
+noise and jitter included, because the model draws them from a generator of
+its own (the Verilog standard's, written out). It holds the loop as five states, all differential except where a side
 is named: the summing node v_s, the first integrator's output x1, and per side
 of the second integrator the node y = x2/2 and the voltage v_c on C2 behind
 R_z. With u the input, s1 and s2 the states of DAC1 and DAC2 (each ramping

@@ -84,17 +84,34 @@ module alfdelta_model (
         return (ea - 1.0 - ah) / (a * a);
     endfunction
 
+    // $random(seed) as the Verilog standard gives it (IEEE 1364-2005,
+    // section 17.9.3, uniform over the 32-bit integers), written out because
+    // simulators differ in their own: the stream is Icarus's, draw for draw,
+    // in any simulator. The generator steps 69069 s + 1 modulo 2^32, and its
+    // upper 23 bits make the mantissa of a float in [1, 2).
+    function automatic int unsigned draw(input bit for_noise);
+        int unsigned state;
+        real c, r;
+        state = for_noise ? seed_noise : seed_jitter;
+        if (state == 0) state = 259341593;
+        state = state * 32'd69069 + 32'd1;
+        if (for_noise) seed_noise = state; else seed_jitter = state;
+        c = 1.0 + (state >> 9) / 8388608.0;
+        c = c + c * 0.00000011920928955078125;
+        r = 4294967296.0 * (c - 1.0) - 2147483648.0;
+        if (r < 0) r = r - 1.0;
+        r = (r < 0) ? $ceil(r) : $floor(r);
+        if (r < -2147483648.0) r = -2147483648.0;
+        if (r > 2147483647.0) r = 2147483647.0;
+        return $unsigned(int'(r));
+    endfunction
+
     // Jitter and noise draw from separate streams, so either can be
     // switched off without moving the other.
     function automatic real gaussian(input bit for_noise);
         real first, second;
-        if (for_noise) begin
-            first  = ($unsigned($random(seed_noise)) + 1.0) / 4294967297.0;
-            second = ($unsigned($random(seed_noise)) + 1.0) / 4294967297.0;
-        end else begin
-            first  = ($unsigned($random(seed_jitter)) + 1.0) / 4294967297.0;
-            second = ($unsigned($random(seed_jitter)) + 1.0) / 4294967297.0;
-        end
+        first  = (draw(for_noise) + 1.0) / 4294967297.0;
+        second = (draw(for_noise) + 1.0) / 4294967297.0;
         return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
     endfunction
 
@@ -495,7 +512,7 @@ module alfdelta_model (
         spike_time = -1;
         time_now = 0;
         u_held = vin;
-        trim_held = trim;
+        trim_held = int'(trim);
         noise_now = 0;
         gain_now = 0;
         noise_next_time = 0;
@@ -517,9 +534,11 @@ module alfdelta_model (
         u_held = vin;
     end
 
+    // An unknown code, which only a four-state simulator shows before the
+    // logic's reset, counts as the middle one.
     always @(trim) begin
         advance($realtime);
-        trim_held = (^trim === 1'bx) ? 32 : trim;
+        trim_held = (^trim === 1'bx) ? 32 : int'(trim);
     end
 
     // ------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,13 +14,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import model  # noqa: E402
+import simulator  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
-
-
-@pytest.fixture(scope="module")
-def image(tmp_path_factory):
-    return model.compile_model(tmp_path_factory.mktemp("model"))
 
 
 def nominal_values():
@@ -43,29 +41,29 @@ def nominal_values():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("level", [0.1, -0.16])
-def test_bit_mean_follows_a_dc_input(tmp_path, image, level):
-    bits = model.run_model(tmp_path, image, NOMINAL, "dc", level=level, record=2048, settle=256,
+def test_bit_mean_follows_a_dc_input(tmp_path, level):
+    bits = model.run_model(tmp_path, NOMINAL, "dc", level=level, record=2048, settle=256,
                            noise=False, jitter=False)
     # full scale is 2 I1 R_in = 0.4 V; the mean of 2048 bits holds it to a few 2/2048
     assert bits.mean() == pytest.approx(level / 0.4, abs=0.01)
 
 
-def test_tone_is_converted(tmp_path, image):
-    bits = model.run_model(tmp_path, image, NOMINAL, "tone", amplitude=0.2, tone_bin=model.LEVEL_BIN,
+def test_tone_is_converted(tmp_path):
+    bits = model.run_model(tmp_path, NOMINAL, "tone", amplitude=0.2, tone_bin=model.LEVEL_BIN,
                            record=model.LEVEL_RECORD, noise=False, jitter=False)
     assert model.tone_sndr(bits, model.LEVEL_BIN) > 62
 
 
-def test_offset_moves_the_mean(tmp_path, image):
+def test_offset_moves_the_mean(tmp_path):
     shifted = tmp_path / "shifted.txt"
     values = nominal_values()
     values["offset"] = 0.02
     model.write_parameters(shifted, values)
-    bits = model.run_model(tmp_path, image, shifted, "offset", record=2048, settle=256, noise=False, jitter=False)
+    bits = model.run_model(tmp_path, shifted, "offset", record=2048, settle=256, noise=False, jitter=False)
     assert bits.mean() == pytest.approx(0.05, abs=0.01)
 
 
-def test_dac1_lag_on_one_side_moves_the_mean(tmp_path, image):
+def test_dac1_lag_on_one_side_moves_the_mean(tmp_path):
     # DAC1's edges towards +1 late by 200 ps and towards -1 on time leave
     # DAC1 at -1 longer on each pair of edges, so the loop's mean moves;
     # the same lag on both sides moves every edge alike and leaves it.
@@ -74,18 +72,44 @@ def test_dac1_lag_on_one_side_moves_the_mean(tmp_path, image):
         values = nominal_values()
         values.update(dac1_lag_up=up, dac1_lag_down=down)
         model.write_parameters(tmp_path / f"{name}.txt", values)
-        bits = model.run_model(tmp_path, image, tmp_path / f"{name}.txt", name, record=4096, settle=256,
+        bits = model.run_model(tmp_path, tmp_path / f"{name}.txt", name, record=4096, settle=256,
                                noise=False, jitter=False)
         means[name] = bits.mean()
     assert abs(means["up"] - means["none"]) > 0.002
     assert means["both"] == pytest.approx(means["none"], abs=0.001)
 
 
-def test_missing_parameter_stops_the_model(tmp_path, image):
+def test_icarus_and_the_built_simulator_give_the_same_bits(tmp_path):
+    # The model draws its noise and jitter from a generator of its own, so
+    # the Verilator build that the benches run and Icarus on the same
+    # sources convert alike, bit for bit, with both switched on.
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    image = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "alfdelta_model.sv"),
+                    str(ROOT / "benches" / "model_tb.sv")], check=True)
+    built = model.run_model(tmp_path, NOMINAL, "built", amplitude=0.2, tone_bin=5, record=1024, settle=64, seed=3)
+    plusargs = [f"+model={NOMINAL}", f"+bits={tmp_path / 'icarus.bits'}", "+record=1024", "+settle=64", "+bin=5",
+                "+amplitude=0.2", "+dc=0", "+seed=3"]
+    subprocess.run(["vvp", "-n", str(image), *plusargs], check=True, capture_output=True)
+    icarus = numpy.where(numpy.loadtxt(tmp_path / "icarus.bits") == 1, 1.0, -1.0)
+    assert len(icarus) == len(built) == 1024
+    assert numpy.array_equal(icarus, built)
+    # and the draws do reach the bits: another seed moves some of them
+    other = model.run_model(tmp_path, NOMINAL, "other", amplitude=0.2, tone_bin=5, record=1024, settle=64, seed=4)
+    assert not numpy.array_equal(other, built)
+
+
+def test_a_testbench_that_was_never_built_fails():
+    with pytest.raises(simulator.Failed):
+        simulator.path("nothing")
+
+
+def test_missing_parameter_stops_the_model(tmp_path):
     broken = tmp_path / "broken.txt"
     broken.write_text("\n".join(line for line in NOMINAL.read_text().splitlines() if not line.startswith("r_z")))
     with pytest.raises(model.Failed):
-        model.run_model(tmp_path, image, broken, "broken", record=64, settle=16)
+        model.run_model(tmp_path, broken, "broken", record=64, settle=16)
 
 
 # ----------------------------------------------------------------------------

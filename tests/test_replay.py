@@ -137,11 +137,6 @@ def test_unequal_records_fail():
 # Replay on the model
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def image(tmp_path_factory):
-    return replay.compile_bench(tmp_path_factory.mktemp("replay"))
-
-
 def ideal_x1(decisions, level):
     """x1 of an ideal first integrator at each edge, with the nominal values.
 
@@ -156,7 +151,7 @@ def ideal_x1(decisions, level):
     return numpy.array(x1)
 
 
-def test_replay_follows_the_decisions_it_is_given(tmp_path, image):
+def test_replay_follows_the_decisions_it_is_given(tmp_path):
     cycles = 64
     pattern = numpy.array(([1, 0] * 3 + [1, 1, 0, 0]) * 8)[:cycles + 3]
     edges = 100e-9 + PERIOD * numpy.arange(len(pattern))
@@ -164,26 +159,26 @@ def test_replay_follows_the_decisions_it_is_given(tmp_path, image):
     # expected[k] is x1 at edge k, which decision k - 1 has moved since 8.15 ns after edge k - 1
     expected = numpy.concatenate([[0.0], ideal_x1(pattern, 0.0)])[:len(pattern)]
     record = {"time": time, "x1": numpy.interp(time, edges, expected), "x2": numpy.zeros(len(time))}
-    model_x1, _ = replay.replay(tmp_path, image, NOMINAL, record, edges, pattern, 1, cycles)
+    model_x1, _ = replay.replay(tmp_path, NOMINAL, record, edges, pattern, 1, cycles)
     # The one-pole OTA lags the ideal integrator by its slope over the
     # gain-bandwidth, 1.2 ns with the nominal values, against steps of up to
     # 78 mV a period.
     slope = 2 * -10e-6 * (2 * pattern[1:cycles + 1] - 1) / 4e-12
     gap = model_x1 - (expected[2:cycles + 2] - slope / (2 * numpy.pi * 1260 * 103e3))
     assert numpy.abs(gap - gap.mean()).max() < 2e-3
-    swapped = replay.replay(tmp_path, image, NOMINAL, record, edges, 1 - pattern, 1, cycles)[0]
+    swapped = replay.replay(tmp_path, NOMINAL, record, edges, 1 - pattern, 1, cycles)[0]
     assert numpy.abs(swapped - expected[2:cycles + 2]).max() > 0.05
 
 
-def test_replay_outside_the_record_fails(tmp_path, image):
+def test_replay_outside_the_record_fails(tmp_path):
     edges = PERIOD * numpy.arange(10)
     record = {"time": edges, "x1": numpy.zeros(10), "x2": numpy.zeros(10)}
     with pytest.raises(replay.Failed):
-        replay.replay(tmp_path, image, NOMINAL, record, edges, numpy.zeros(10, dtype=int), 2, 20)
+        replay.replay(tmp_path, NOMINAL, record, edges, numpy.zeros(10, dtype=int), 2, 20)
 
 
-def test_restarts_need_the_hidden_states(tmp_path, image):
+def test_restarts_need_the_hidden_states(tmp_path):
     edges = PERIOD * numpy.arange(40)
     record = {"time": edges, "x1": numpy.zeros(40), "x2": numpy.zeros(40)}
     with pytest.raises(replay.Failed):
-        replay.replay(tmp_path, image, NOMINAL, record, edges, numpy.zeros(40, dtype=int), 2, 20, every=4)
+        replay.replay(tmp_path, NOMINAL, record, edges, numpy.zeros(40, dtype=int), 2, 20, every=4)

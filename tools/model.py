@@ -6,7 +6,6 @@
 import argparse
 import math
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,14 +18,11 @@ import blocks                        # noqa: E402
 import calibration                   # noqa: E402
 import quantizer_curve               # noqa: E402
 import replay                        # noqa: E402
+import simulator                     # noqa: E402
 from bitstream import BadRecord      # noqa: E402
 from spectrum import sndr            # noqa: E402
 
 ROOT        = Path(__file__).resolve().parents[1]
-MODEL       = ROOT / "model" / "alfdelta_model.sv"
-TONE_BENCH  = ROOT / "benches" / "model_tb.sv"
-DELAY_BENCH = ROOT / "benches" / "delay_tb.sv"
-CAL_BENCH   = [ROOT / "rtl" / "cal.sv", ROOT / "benches" / "calibration_tb.sv"]
 FULL_SCALE  = 0.4           # V, differential peak
 JITTER_RMS  = 5e-12         # s, the clock's, on each edge
 SETTLE      = 512
@@ -147,33 +143,27 @@ def write_parameters(path, values):
 # Model runs
 # ----------------------------------------------------------------------------
 
-def compile_model(folder, bench=(TONE_BENCH,), name="model"):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise Failed("Icarus Verilog (iverilog, vvp) is not installed")
-    image = folder / f"{name}.vvp"
-    image.unlink(missing_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL), *map(str, bench)],
-                          capture_output=True, text=True)
-    if done.returncode or not image.is_file():
-        raise Failed(f"iverilog: {done.stderr.strip() or done.stdout.strip()}")
-    return image
+def simulate(name, plusargs, log):
+    """One run of the model's simulator for testbench name (tools/simulator.py)."""
+    try:
+        return simulator.run(name, plusargs, log)
+    except simulator.Failed as error:
+        raise Failed(str(error)) from None
 
 
-def run_model(folder, image, parameter_file, name, amplitude=0.0, level=0.0, tone_bin=0,
+def run_model(folder, parameter_file, name, amplitude=0.0, level=0.0, tone_bin=0,
               record=LEVEL_RECORD, settle=SETTLE, noise=True, jitter=True, seed=SEED):
     """Bits (+1 or -1) of one model run."""
     bits_path = folder / f"{name}.bits"
-    arguments = ["vvp", "-n", str(image), f"+model={parameter_file}", f"+bits={bits_path}",
+    bits_path.unlink(missing_ok=True)
+    arguments = [f"+model={parameter_file}", f"+bits={bits_path}",
                  f"+record={record}", f"+settle={settle}", f"+bin={tone_bin}", f"+amplitude={amplitude:.9g}",
                  f"+dc={level:.9g}", f"+seed={seed}"]
     if not noise:
         arguments.append("+no_noise")
     if not jitter:
         arguments.append("+no_jitter")
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "FATAL" in done.stdout + done.stderr or "ERROR" in done.stdout + done.stderr:
-        raise Failed(f"model run {name} failed; see {folder / (name + '.log')}")
+    simulate("tone", arguments, folder / f"{name}.log")
     text = bits_path.read_text().split() if bits_path.is_file() else []
     if len(text) != record or any(bit not in ("0", "1") for bit in text):
         raise Failed(f"model run {name} wrote {len(text)} bits, not {record} of 0 or 1")
@@ -288,7 +278,7 @@ def agreement_figures(folder, header, netlist):
         raise Failed(f"the transistor record holds {len(decisions)} decisions, too few for the replay")
     compared = edges[AGREEMENT_SETTLE + 1:AGREEMENT_SETTLE + cycles + 1]
     x1, x2 = replay.at(record, "x1", compared), replay.at(record, "x2", compared)
-    model_x1, model_x2 = replay.replay(folder, replay.compile_bench(folder), parameter_file, record, edges, decisions,
+    model_x1, model_x2 = replay.replay(folder, parameter_file, record, edges, decisions,
                                        AGREEMENT_SETTLE, cycles, AGREEMENT_EVERY, AGREEMENT_AMPLITUDE,
                                        tone_bin=1, tone_record=AGREEMENT_RECORD)
     return {
@@ -305,16 +295,12 @@ def agreement_figures(folder, header, netlist):
 
 def model_delays(folder, parameter_file, inputs):
     """The model's delay, sampling edge to DAC midpoint, for x2 held at each input past its trip point."""
-    image = compile_model(folder, (DELAY_BENCH,), "delay")
     listed = folder / "delay_inputs.txt"
     listed.write_text("\n".join(f"{value:.9g}" for value in inputs) + "\n")
     delays = folder / "delay_model.txt"
     delays.unlink(missing_ok=True)
-    done = subprocess.run(["vvp", "-n", str(image), f"+model={parameter_file}", f"+points={listed}",
-                           f"+delays={delays}", "+no_noise", "+no_jitter"], capture_output=True, text=True)
-    (folder / "delay.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "FATAL" in done.stdout + done.stderr or "ERROR" in done.stdout + done.stderr:
-        raise Failed(f"model delay run failed; see {folder / 'delay.log'}")
+    simulate("delay", [f"+model={parameter_file}", f"+points={listed}", f"+delays={delays}",
+                       "+no_noise", "+no_jitter"], folder / "delay.log")
     table = numpy.loadtxt(delays, ndmin=2) if delays.is_file() else numpy.zeros((0, 2))
     if table.shape != (len(inputs), 2) or not numpy.allclose(table[:, 0], inputs, rtol=1e-6, atol=0):
         raise Failed(f"the model delay run gave {len(table)} delays for {len(inputs)} inputs")
@@ -350,14 +336,9 @@ def delay_figures(folder, header, netlist):
 # Calibration of a mismatch sample
 # ----------------------------------------------------------------------------
 
-def calibrate(folder, image, parameter_file, seed):
+def calibrate(folder, parameter_file, seed):
     """Final code and time from reset to done, in ns, of the calibration logic on the model."""
-    done = subprocess.run(["vvp", "-n", str(image), f"+model={parameter_file}", f"+seed={seed}"],
-                          capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "calibrate.log").write_text(text)
-    if done.returncode or "FATAL" in text or "ERROR" in text:
-        raise Failed(f"calibration run failed; see {folder / 'calibrate.log'}")
+    text = simulate("calibration", [f"+model={parameter_file}", f"+seed={seed}"], folder / "calibrate.log")
     if "cal_timeout = 1" in text:
         raise Failed("the calibration logic never asserted done")
     found = dict(line.split(" = ") for line in text.splitlines() if line.startswith("cal_"))
@@ -384,8 +365,7 @@ def calibration_figures(folder, header, netlist):
     values = parameters(folder, header, netlist, search=False, balances=balances)
     parameter_file = folder / "model.txt"
     write_parameters(parameter_file, values)
-    image = compile_model(folder, CAL_BENCH, "calibration")
-    code, time_ns = calibrate(folder, image, parameter_file, int(os.environ.get("SIGNOFF_SEED") or SEED))
+    code, time_ns = calibrate(folder, parameter_file, int(os.environ.get("SIGNOFF_SEED") or SEED))
     figures.update(offset_mv=abs(offset + trim[code]) * 1e3, cal_time_ms=time_ns * 1e-6, cal_code=code)
     return figures
 
@@ -398,13 +378,11 @@ def model_figures(folder, header, netlist):
     values = parameters(folder, header, netlist)
     parameter_file = folder / "model.txt"
     write_parameters(parameter_file, values)
-    image = compile_model(folder)
-
     amplitude = FULL_SCALE * 10 ** (-6 / 20)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tone = pool.submit(run_model, folder, image, parameter_file, "tone", amplitude=amplitude,
+        tone = pool.submit(run_model, folder, parameter_file, "tone", amplitude=amplitude,
                            tone_bin=TONE_BIN, record=TONE_RECORD)
-        levels = [pool.submit(run_model, folder, image, parameter_file, f"level{-level}",
+        levels = [pool.submit(run_model, folder, parameter_file, f"level{-level}",
                               amplitude=FULL_SCALE * 10 ** (level / 20), tone_bin=LEVEL_BIN, record=LEVEL_RECORD)
                   for level in LEVELS]
     figures = {"sndr_db": tone_sndr(tone.result(), TONE_BIN)}

@@ -44,8 +44,7 @@ def main():
         if len(decisions) < SETTLE + arguments.cycles - 1:
             raise replay.Failed(f"the record holds {len(decisions)} decisions, fewer than its settling and record")
         transistors = 2.0 * decisions[-arguments.cycles:] - 1
-        image = model.compile_model(folder)
-        bits = model.run_model(folder, image, Path(arguments.parameters).resolve(), "record", amplitude=AMPLITUDE,
+        bits = model.run_model(folder, Path(arguments.parameters).resolve(), "record", amplitude=AMPLITUDE,
                                tone_bin=arguments.bin, record=arguments.cycles, settle=SETTLE, noise=False,
                                jitter=False)
         for name, stream in (("transistors", transistors), ("model", bits)):

@@ -4,19 +4,16 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simulator                     # noqa: E402
 from bitstream import BadRecord      # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
-MODEL   = ROOT / "model" / "alfdelta_model.sv"
-BENCH   = ROOT / "benches" / "replay_tb.sv"
 PERIOD  = 1 / 64e6
 LATENCY = 0.1e-9     # s, the model's clock latency
 
@@ -101,19 +98,7 @@ def at(record, name, times):
 # Model replay
 # ----------------------------------------------------------------------------
 
-def compile_bench(folder):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise Failed("Icarus Verilog (iverilog, vvp) is not installed")
-    image = folder / "replay.vvp"
-    image.unlink(missing_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL), str(BENCH)],
-                          capture_output=True, text=True)
-    if done.returncode or not image.is_file():
-        raise Failed(f"iverilog: {done.stderr.strip() or done.stdout.strip()}")
-    return image
-
-
-def replay(folder, image, parameter_file, record, edges, decisions, first, cycles, every=0,
+def replay(folder, parameter_file, record, edges, decisions, first, cycles, every=0,
            amplitude=0.0, level=0.0, tone_bin=0, tone_record=1):
     """Model x1 and x2 at the edges after `first`, driven by the record's decisions.
 
@@ -131,7 +116,7 @@ def replay(folder, image, parameter_file, record, edges, decisions, first, cycle
     bits.write_text("\n".join(str(int(bit)) for bit in decisions[first:first + cycles + 1]) + "\n")
     states = folder / "replay.states"
     states.unlink(missing_ok=True)
-    arguments = ["vvp", "-n", str(image), f"+model={parameter_file}", f"+replay={bits}", f"+states={states}",
+    arguments = [f"+model={parameter_file}", f"+replay={bits}", f"+states={states}",
                  "+no_noise", "+no_jitter", f"+cycles={cycles}",
                  f"+x1={at(record, 'x1', start):.9g}", f"+x2={at(record, 'x2', start):.9g}",
                  f"+s={2 * decisions[first - 1] - 1}", f"+origin={edges[first] * 1e9:.9f}",
@@ -146,10 +131,10 @@ def replay(folder, image, parameter_file, record, edges, decisions, first, cycle
         restarts = folder / "replay.restarts"
         numpy.savetxt(restarts, rows, fmt="%.9e")
         arguments += [f"+restarts={restarts}", f"+every={every}"]
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    (folder / "replay.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "FATAL" in done.stdout + done.stderr or "ERROR" in done.stdout + done.stderr:
-        raise Failed(f"replay failed; see {folder / 'replay.log'}")
+    try:
+        simulator.run("replay", arguments, folder / "replay.log")
+    except simulator.Failed as error:
+        raise Failed(str(error)) from None
     table = numpy.loadtxt(states, ndmin=2)
     if table.shape != (cycles + 1, 3) or not numpy.all(numpy.isfinite(table)):
         raise Failed(f"the replay wrote {table.shape[0]} states, not {cycles + 1}")
@@ -186,7 +171,6 @@ def main():
     parser.add_argument("--dc", type=float, default=0.0, help="DC input, V differential")
     parser.add_argument("--bin", type=int, default=0)
     parser.add_argument("--tone-record", type=int, default=1)
-    parser.add_argument("--image", help="a compiled replay bench in place of benches/replay_tb.sv")
     parser.add_argument("--dump", help="edge, transistor and model x1 and x2, to this file")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
@@ -194,10 +178,9 @@ def main():
     try:
         record = read_record(arguments.record, arguments.hidden)
         edges, decisions = decisions_at(record)
-        image = Path(arguments.image) if arguments.image else compile_bench(folder)
         compared = edges[arguments.first + 1:arguments.first + arguments.cycles + 1]
         x1, x2 = at(record, "x1", compared), at(record, "x2", compared)
-        model_x1, model_x2 = replay(folder, image, Path(arguments.parameters).resolve(), record, edges, decisions,
+        model_x1, model_x2 = replay(folder, Path(arguments.parameters).resolve(), record, edges, decisions,
                                     arguments.first, arguments.cycles, arguments.every, arguments.amplitude,
                                     arguments.dc, arguments.bin, arguments.tone_record)
         print(f"x1_error_pct = {trajectory_error(model_x1, x1):.4g}")

@@ -55,7 +55,7 @@ gives every corner.
 | trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
 | untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.106 (offset sigma 1.38 mV) | tt | extracted quantizer |
 | offset after calibration, 30 samples | at most 0.5 mV | 0.442 mV | tt | model with transistor offsets and trim steps |
-| calibration finished after reset | at most 1 ms | 0.492 ms | tt | model and logic in Icarus |
+| calibration finished after reset | at most 1 ms | 0.492 ms | tt | model and logic in Verilator |
 | model delay curve against the extracted quantizer | within 20 ps | 1.32 ps (ss_hot) | all | model, extracted |
 | calibration logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | logic around the model |
 | calibration logic slack, slow and fast corners, 5% derate | setup and hold at least 0 | 1.442 ns, 0.128 ns | one run | routed block |
@@ -102,7 +102,9 @@ make check
 
 `make demo` takes about 25 minutes on one core for the whole record. The
 transistor benches can be run one at a time while designing, for example
-`signoff sim signoff/alfdelta.toml ota --corner ss_hot`.
+`signoff sim signoff/alfdelta.toml ota --corner ss_hot`. The model's benches run
+the simulators that `make model` builds in `build/model/`, so run it after a
+change to the model, its testbenches or the logic.
 
 `make model-corners` runs the model at tt and ff_cold, the corners where no
 row of the sign-off runs it. `signoff sim` holds every row at the corners it
@@ -121,7 +123,8 @@ The project needs these tools, which it does not install itself:
 |---|---|
 | `signoff` | the sign-off command; `signoff help` describes it |
 | ngspice 45 | every transistor bench |
-| Icarus Verilog 13 | the real-number model and the calibration logic's testbenches |
+| Verilator 5 | the real-number model with its testbenches, and the calibration logic in the calibration bench (`make model`) |
+| Icarus Verilog 13 | the calibration logic's own testbench, which checks four-state values, and a unit test that holds the model's Verilator build to Icarus |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models and xschem symbols |
 | Python 3 with NumPy and pytest | spectrum and bit-mean measurements, unit tests (`make deps` installs both) |
