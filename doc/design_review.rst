@@ -87,8 +87,9 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - medium
      - Each sample takes its offset from DC operating points and its trim
        steps from one DC sweep of the 64 codes (about 3 s), then the model
-       with that sample's figures is calibrated by the logic in Icarus. A
-       sample takes about 1.7 CPU minutes with the model's block runs.
+       with that sample's figures is calibrated by the logic in Verilator. A
+       sample takes 18 to 21 s with the model's block runs (CI run of commit
+       5b4a7f0).
      - calibration bench (trim_range, offset_after_cal, cal_time); its time
        in the CI log
    * - R8
@@ -190,7 +191,15 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        to 11 us, and the range sweep starts at -70 dBFS, the first level
        that can enter its fit. The whole .ci/run of commit a6cda02 took 23.4
        minutes and 153.4 CPU-minutes on 8 cores, and of commit b7f46ca 23.0
-       minutes and 148.7 CPU-minutes.
+       minutes and 148.7 CPU-minutes; two runs of commit 6af051a took 163
+       and 172 CPU-minutes. Icarus ran the model at about 0.8 ms a cycle,
+       most of it in its run-time's type checks on each real variable read,
+       so the model's testbenches are now compiled by Verilator, once, in
+       ``make model``, and run 150 times faster with the same bits (the
+       model draws its noise and jitter from the standard's generator
+       written out, and a unit test holds the build to Icarus). The whole
+       .ci/run of commit 5b4a7f0 took 20.1 minutes and 120.3 CPU-minutes on
+       8 cores, with the same 166 figures as commit 9969c1a.
      - CI time in the closing note of each landing
    * - T3
      - Every leaf schematic was a grid of devices joined by net labels, so its

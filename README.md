@@ -26,11 +26,9 @@ which gives the direct path without a third DAC.
 The figures below come from the `signoff run signoff/alfdelta.toml` that
 `.ci/run` made in a fresh clone of commit 9969c1a, at the four corners of the
 configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
-whole `.ci/run` of commit b7f46ca, with the runs of the two drawn cells
-beside it, took 23 minutes on 8 cores and 148.7 CPU-minutes (user and system
-time); the run of commit 9969c1a shared the machine with long transistor
-records, so its 208.9 CPU-minutes measure the sharing, and the closing note
-of each landing gives the time of a run alone. The
+whole `.ci/run` of commit 5b4a7f0, with the runs of the two drawn cells
+beside it, gave the same figures in 20 minutes on 8 cores and 120.3
+CPU-minutes (user and system time). The
 quantizer and both DAC switches were simulated from their extracted layouts,
 and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
 estimated wire loads. Model figures come from the real-number model with
@@ -71,11 +69,9 @@ pass gate forced to the supply it reaches 80% in 3.4 us at most. Replayed on
 the decisions of a transistor record at tt and ff_cold, the model's x2
 differs from the transistors' by 11.1% of its rms at most (limit 14%) and
 its x1 by 2.55% (limit 4%).
-`signoff/pending` holds two rows of the project's own: the model's noise-free
+`signoff/pending` holds one row of the project's own: the model's noise-free
 SNDR is 1.55 dB under the transistors' at ss_hot on the long record that it
-is held to, where within 1 dB was asked (model description, section 5), and
-the whole `.ci/run` took 163 to 172 CPU-minutes on its two runs of commit
-6af051a, over the 150 asked. The
+is held to, where within 1 dB was asked (model description, section 5). The
 three planted faults of the modulator
 configuration (a reference compensation digit, a tenfold R_z, a sign slip in
 the logic's last comparison) were all caught.
