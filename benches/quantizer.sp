@@ -64,8 +64,8 @@ Vvg1   vg1 0   0.6
 
 * DAC2 into the gm-C output loads
 Xd2    x2p x2n dp dn tail2 0 dac_switch
-XRzp   x2p zp  0 rppd w=1u l=49.64u m=1 b=0
-XRzn   x2n zn  0 rppd w=1u l=49.64u m=1 b=0
+XRzp   x2p zp  0 rppd w=1u l=67.01u m=1 b=0
+XRzn   x2n zn  0 rppd w=1u l=67.01u m=1 b=0
 XC2p   zp  0   cap_cmim w=25.76u l=25.76u m=1
 XC2n   zn  0   cap_cmim w=25.76u l=25.76u m=1
 

@@ -64,8 +64,8 @@ Vvg1   vg1 0   0.6
 * DAC2 into the gm-C output loads
 XM2p   x2p dp tail2 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XM2n   x2n dn tail2 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XRzp   x2p zp  0 rppd w=1u l=49.64u m=1 b=0
-XRzn   x2n zn  0 rppd w=1u l=49.64u m=1 b=0
+XRzp   x2p zp  0 rppd w=1u l=67.01u m=1 b=0
+XRzn   x2n zn  0 rppd w=1u l=67.01u m=1 b=0
 XC2p   zp  0   cap_cmim w=25.76u l=25.76u m=1
 XC2n   zn  0   cap_cmim w=25.76u l=25.76u m=1
 

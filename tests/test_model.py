@@ -21,19 +21,7 @@ NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
 
 def nominal_values():
     """The nominal parameter file as the dictionary that write_parameters takes."""
-    values, lines = {}, [line.split() for line in NOMINAL.read_text().splitlines()
-                         if line.strip() and not line.startswith("#")]
-    index = 0
-    while index < len(lines):
-        name, value = lines[index]
-        if name in model.TABLES:
-            count = int(value)
-            values[name] = [tuple(map(float, row)) for row in lines[index + 1:index + 1 + count]]
-            index += count + 1
-        else:
-            values[name] = float(value)
-            index += 1
-    return values
+    return model.read_parameters(NOMINAL)
 
 
 # ----------------------------------------------------------------------------

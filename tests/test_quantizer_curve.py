@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -103,3 +104,32 @@ def test_curve_without_the_search_flips_to_both_sides_in_one_run():
     assert "compose magnitudes values 0.01 0.03 0.1" in text
     searched = deck("/some/header.spice", "/some/cells.spice", (1e-2, 3e-2, 1e-1), search=True)
     assert "let both   = 0" in searched and "while step < 11" in searched
+
+
+# ----------------------------------------------------------------------------
+# The quantizer testbenches' copy of the x2 loads
+# ----------------------------------------------------------------------------
+
+def gmc_loads():
+    """w and l of R_z and C2 in the gm-C schematic, in um, each as a set over both sides."""
+    text = (ROOT / "xschem" / "gmc.sch").read_text()
+    found = {"rppd": set(), "cap_cmim": set()}
+    for match in re.finditer(r"\{name=(R5|R6|C1|C2) ([^}]*)\}", text):
+        fields = dict(item.split("=", 1) for item in match.group(2).split() if "=" in item)
+        found[fields["model"]].add((round(float(fields["w"]) * 1e6, 4), round(float(fields["l"]) * 1e6, 4)))
+    return found
+
+
+@pytest.mark.parametrize("bench", ["quantizer.sp", "quantizer_alone.sp"])
+def test_quantizer_bench_loads_x2_as_the_gm_c_stage_does(bench):
+    loads = gmc_loads()
+    assert len(loads["rppd"]) == 1 and len(loads["cap_cmim"]) == 1
+    text = (ROOT / "benches" / bench).read_text()
+    copies = {"rppd": set(), "cap_cmim": set()}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] in ("XRzp", "XRzn", "XC2p", "XC2n"):
+            fields = dict(item.split("=", 1) for item in parts if "=" in item)
+            model = "rppd" if "rppd" in parts else "cap_cmim"
+            copies[model].add((round(float(fields["w"].rstrip("u")), 4), round(float(fields["l"].rstrip("u")), 4)))
+    assert copies == loads

@@ -143,6 +143,23 @@ def write_parameters(path, values):
 # Model runs
 # ----------------------------------------------------------------------------
 
+def read_parameters(path):
+    """A parameter file as the dictionary that write_parameters takes."""
+    values, lines = {}, [line.split() for line in Path(path).read_text().splitlines()
+                         if line.strip() and not line.startswith("#")]
+    index = 0
+    while index < len(lines):
+        name, value = lines[index]
+        if name in TABLES:
+            count = int(value)
+            values[name] = [tuple(map(float, row)) for row in lines[index + 1:index + 1 + count]]
+            index += count + 1
+        else:
+            values[name] = float(value)
+            index += 1
+    return values
+
+
 def simulate(name, plusargs, log):
     """One run of the model's simulator for testbench name (tools/simulator.py)."""
     try:

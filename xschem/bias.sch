@@ -32,7 +32,9 @@ MA3, MA4: mirror diode on the feedback side,
 so pg falls when vfb is low} 300 600 0 0 0.2 0.2 {}
 T {CA1: 4.5 pF dominant pole at pg,
 PM against the vfb pole
-RF1, CF1: 200 k and 1 pF, 0.8 MHz} 620 600 0 0 0.2 0.2 {}
+RF1, CF1: 20 k and 5 pF, 1.6 MHz. RF1's
+thermal noise moves every mirrored current,
+DAC1's tail among them, so it is kept small} 620 600 0 0 0.2 0.2 {}
 T {MP1: pass device, 10 uA,
 0.48 V of room at 1.08 V
 RR1 to RR3: R_ref = 3 R_u,
@@ -41,14 +43,15 @@ CW1: wire load on vfb} 860 600 0 0 0.2 0.2 {}
 T {MC1: copy of MP1
 MN1: 30 um2 for 1/f noise and matching
 RN1: 0.3 V degeneration at 10 uA
-RF2, CF2: as RF1, CF1} 1080 600 0 0 0.2 0.2 {}
+RF2, CF2: as RF1, CF1, at DAC1's tail gate} 1080 600 0 0 0.2 0.2 {}
 T {MC2: second copy of MP1
 MN3: undegenerated diode, so the sink
 below pd keeps its room at ss_cold
 MN2: copy of MN3, 10 uA into MD1
 MD1: 40 um2, degenerated like the
 DAC1 CM sources (RP1 0.3 V at 10 uA)
-RF3, CF3: as RF1, CF1} 1420 600 0 0 0.2 0.2 {}
+RF3, CF3: 200 k and 1 pF, 0.8 MHz, on the
+CM sources, whose gate noise is common mode} 1420 600 0 0 0.2 0.2 {}
 T {Block, CM-level and DAC sources} 40 800 0 0 0.3 0.3 {}
 T {MB1 to MB3: 10 uA block biases, copies of MP1
 MB4: 1 uA, a tenth of MP1 in W} 140 1460 0 0 0.2 0.2 {}
@@ -77,13 +80,13 @@ C {sg13g2_pr/rppd.sym} 920 330 0 0 {name=RR1 w=1e-6 l=77.55e-6 model=rppd body=v
 C {sg13g2_pr/rppd.sym} 920 420 0 0 {name=RR2 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 920 510 0 0 {name=RR3 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 840 360 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 760 170 2 1 {name=RF1 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 760 60 0 0 {name=CF1 w=26e-6 l=26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 170 2 1 {name=RF1 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 760 60 0 0 {name=CF1 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 100 0 0 {name=MC1 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 330 0 1 {name=MN1 w=10u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1100 460 0 0 {name=RN1 w=1e-6 l=115.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=RF2 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CF2 w=26e-6 l=26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=RF2 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CF2 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=MC2 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 330 0 1 {name=MN3 w=10u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 330 0 0 {name=MN2 w=10u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

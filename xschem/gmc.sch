@@ -231,7 +231,7 @@ C {lab_pin.sym} -410 -680 0 1 {name=l17 lab=vbn_casc}
 C {lab_pin.sym} -450 -620 0 1 {name=l18 lab=sinkn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -430 -560 0 1 {name=M14 l=4u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -410 -560 0 1 {name=l19 lab=ib}
-C {sg13g2_pr/rppd.sym} -700 -750 0 0 {name=R6 w=1e-6 l=49.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -750 0 0 {name=R6 w=1e-6 l=67.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -650 0 0 {name=l20 lab=capn}
 C {sg13g2_pr/cap_cmim.sym} -700 -560 0 0 {name=C2 model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -1080 0 0 {name=M7 l=1u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 410 -680 0 0 {name=l30 lab=vbn_casc}
 C {lab_pin.sym} 450 -620 0 0 {name=l31 lab=sinkp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 430 -560 0 0 {name=M13 l=4u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 410 -560 0 0 {name=l32 lab=ib}
-C {sg13g2_pr/rppd.sym} 700 -750 0 1 {name=R5 w=1e-6 l=49.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -750 0 1 {name=R5 w=1e-6 l=67.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -650 0 1 {name=l33 lab=capp}
 C {sg13g2_pr/cap_cmim.sym} 700 -560 0 1 {name=C1 model=cap_cmim w=25.76e-6 l=25.76e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 -700 3 0 {name=R3 w=1e-6 l=111.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -276,7 +276,8 @@ a side, so R3 sets gm2} -211 -775 0 1 0.2 0.2 {}
 T {M3, M4: tails,
 6 units: 12.5 uA} -211 -515 0 1 0.2 0.2 {}
 T {R3: 29 k, sets gm2 = 50 uS} -60 -650 0 0 0.2 0.2 {}
-T {R5, R6: R_z = 12.9 k} -720 -720 0 1 0.2 0.2 {}
+T {R5, R6: R_z = 17.3 k, set on the model
+for the spread of the RC products} -720 -720 0 1 0.2 0.2 {}
 T {C1, C2: 1 pF, the loop C2
 25.76 um a side} -720 -530 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1530 -1080 0 0 {name=M26 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
