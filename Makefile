@@ -11,7 +11,7 @@ LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 PYTHON    ?= python3
 RUN       ?= build/signoff/alfdelta
 
-.PHONY: all deps plot-deps netlist layout model flow plots datasheet-plots test signoff check model-corners demo clean
+.PHONY: all deps plot-deps netlist layout model flow plots datasheet-plots test signoff check demo clean
 
 all: netlist layout model
 
@@ -121,12 +121,6 @@ signoff: netlist layout model
 	done; exit $$status
 
 check: test signoff
-
-# The model at the corners that no row of the sign-off runs it at, for the
-# spread of the loop coefficients (design review R6); results recorded in
-# the model description
-model-corners: netlist layout model
-	signoff sim signoff/alfdelta.toml model --corner tt,ff_cold -j 2 --out build/model_corners
 
 # The modulator converting a tone at typical, with its SNDR and power
 demo: deps netlist layout model

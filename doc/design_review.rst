@@ -11,8 +11,9 @@ reviewers given only the requirements and the plan, who worked concrete cases
 through it. The table below keeps each finding, how it was fixed, and the
 testbench or run that shows the fix. Findings R1 to R8 came from the first
 review, S1 to S5 from the second, T1 to T3 from the review of the first
-whole modulator, and M1 and M4 from the review of the first release that
-ended in SIGNOFF PASS. The figures given for R1, R2 and R5
+whole modulator, M1 and M4 from the review of the first release that
+ended in SIGNOFF PASS, and C1 to C6 from a review of its circuits and
+benches. The figures given for R1, R2 and R5
 come from `signoff sim signoff/alfdelta.toml BENCH` of the reference, ota and
 gmc testbenches at every corner, on the schematics of commit f02cbac.
 
@@ -256,3 +257,37 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        table (model_delay_sides.patch) gave 7.6 ps and 11.3 ps and passes,
        because the two sides of the extracted curve differ by at most 17 ps.
      - model_delay bench at every corner (model_delay)
+   * - C1
+     - The loop was designed for a delay of 0.55 T with k = 1.1 and without
+       the pole of R_z and the x2 node capacitance, while the built delay is
+       0.518 T to 0.535 T. The model gave 59.9 dB at ff_cold.
+     - high
+     - The exact design for the built delay with the pole was redone
+       (tools/loop_design.py), and R_z was set on the model over the four
+       corners and a common RC scale of 0.78 to 1.25: 17.3 kohm at tt, τz and
+       β 1.2 and 1.1 times the exact values (model description, section 8;
+       design, section 2). A copy of commit 26bfd57 with R_z back at
+       12.8 kohm (tests/faults/loop_rz_before.patch) gave 59.44 dB at ff_cold
+       in ``signoff sim signoff/alfdelta.toml model --corner ff_cold``, under
+       the 62 dB of the sndr_every_corner row.
+     - model bench at every corner (sndr, sndr_every_corner); the RC-scale
+       plot of the model description, section 8.4
+   * - C4
+     - The reference bench holds DAC1's tail at 0.58 V, while in the running
+       loop it sits at 0.44 V at ss_cold, where the current is 1.2% lower and
+       the tail device is 40 mV from its knee.
+     - medium
+     - Not yet changed; it stays in signoff/pending as full_scale_in_loop.
+     - none yet
+   * - C6
+     - Noise and jitter cost 2.8 dB to 4.2 dB, most of it the thermal noise
+       of the bias filter's 200 kohm resistors on DAC1's tail.
+     - medium
+     - The filters on the mirror gates and DAC1's tail gate are 20 kohm with
+       5 pF, which takes the tail's relative noise from 5.0·10⁻⁷/√Hz to
+       3.3·10⁻⁷/√Hz and the reference loop's margin at ff_cold from 61° to
+       69°. Noise and jitter still cost 1.7 dB to 3.3 dB against the 1.5 dB
+       asked, and the additive noise is 63 nV/√Hz at ss_hot (model
+       description, section 8.5); both stay in signoff/pending.
+     - model bench (noise_v and gain_noise printed at every corner);
+       reference bench (reference_stability)

@@ -464,3 +464,157 @@ against the loop's own figures.
 - The noise of the gm-C stage and the quantizer, which reaches the input
   divided by the first integrator's gain, and the frequency shape of the
   front end's noise, which is taken as its power average over the band.
+
+8. Loop coefficients against the RC spread
+==========================================
+
+Every coefficient of the loop moves with the products of the kit's resistors
+and capacitors. At the model bench's four corners, R_in·C1/T is 5.12 at tt,
+6.29 at ss_hot, 6.13 at ss_cold and 4.11 at ff_cold, a common RC scale of
+0.80 to 1.23. gm2 follows 1/R within -8% (ss_hot) and +6% (ff_cold), and
+the delay from the sampling edge to DAC1's charge lies between 0.518 T and
+0.535 T. The studies below ran on the model without noise or jitter unless
+stated, at a -6 dBFS tone, each figure the mean of four tones near 100 kHz
+(bins 45 to 53 of 2^15 cycles, or 89 to 107 of 2^16), with
+``tools/loop_study.py``. Their parameter files are those that the model
+bench wrote at each corner. The spread of four tones is 0.2 dB to 1 dB.
+
+8.1 Where the fast corner lost
+------------------------------
+
+The tt parameter file of the CI run of commit 5b4a7f0 gave 67.9 dB, and its
+ff_cold file 60.3 dB. The table below puts ff_cold's values into the tt file
+a group at a time (``tools/loop_study.py swap``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff_cold's values put in
+     - SNDR (dB)
+   * - none (tt)
+     - 67.9
+   * - I1; R_in; C1 and C_s
+     - 66.7; 68.2; 66.9
+   * - gm table; R_z; C2; C_x; I2; g_out
+     - 66.3; 67.1; 66.3; 68.3; 69.2; 68.1
+   * - OTA gain and pole
+     - 67.7
+   * - quantizer delay and trip; DAC edges; DAC1 delay and lags
+     - 67.4; 68.2; 68.1
+   * - OTA transient after an edge; offset
+     - 67.8; 68.3
+   * - every RC-set value (R_in, C1, C_s, I1, gm, R_z, C2, C_x, I2, g_out)
+     - 59.4
+   * - every other value
+     - 68.2
+   * - every value (ff_cold)
+     - 60.3
+
+No value alone costs more than 1.6 dB, while the RC-set values together cost
+8.5 dB and the rest together nothing. The fast corner's loss is the common RC
+scale, as in the idealised loop.
+
+8.2 Exact coefficients for the built delay
+------------------------------------------
+
+``tools/loop_design.py`` samples the loop's pulse response with the DAC pulse
+from τd to 1 + τd and the x2 node capacitance C_x beside R_z and C2, and
+holds it to that of NTF = (1 - z⁻¹)² with the quantizer's gain free. It
+reproduces the design's b = 2.05 and c = 0.976 at τd = 0.55 without the pole.
+At the built τd = 0.515 it gives τz = 0.676 and β = 1.339 without the pole,
+and with C_x/C2 = 0.176 (τp = R_z·(C2 ∥ C_x) = 0.137 T) τz = 0.913 and
+β = 1.282, which match the target pulse response to 3.4% rms. The loop as it
+was built had τz = 0.823 and β = 1.41 at tt.
+
+8.3 Placement over the corners
+------------------------------
+
+R_z, I2 and C2 were swept on the parameter files of the four corners, with
+the bias filters of section 8.5 in place and R_z at 12.8 kohm, with noise and
+jitter at -6 dBFS and -40 dBFS. The table below gives the candidates that
+decided the choice, each figure for tt, ss_hot, ss_cold and ff_cold in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - -6 dBFS, with noise (dB)
+     - -6 dBFS, noise-free (dB)
+     - -40 dBFS, with noise, SNDR less the level (dB)
+   * - none (R_z 12.8 kohm)
+     - 65.2, 64.9, 65.8, 59.8
+     - 67.7, 68.2, 69.8, 60.3
+     - 71.0, 72.7, 72.7, 72.7
+   * - R_z × 1.25
+     - 65.9, 63.9, 65.5, 62.5
+     - 69.6, 67.0, 68.9, 63.8
+     - 70.6, 70.3, 73.3, 73.5
+   * - R_z × 1.35 (built)
+     - 66.0, 63.8, 65.3, 63.6
+     - 69.4, 66.3, 68.2, 64.7
+     - 70.9, 69.6, 73.3, 73.0
+   * - R_z × 1.4
+     - 65.7, 63.8, 65.1, 63.4
+     - 69.2, 65.9, 67.5, 64.8
+     - 71.0, 69.0, 73.0, 73.3
+   * - R_z × 0.95, C2 × 1.45
+     - 65.9, 63.9, 65.0, 65.0
+     - 69.6, 66.4, 67.7, 66.8
+     - 73.1, 64.2, 67.1, 73.1
+   * - R_z × 1.35, C_x × 0.7
+     - 66.0, 64.0, 65.2, 65.2
+     - 69.6, 67.0, 67.4, 66.5
+     - 73.5, 64.4, 67.5, 73.3
+
+A placement that lifts ff_cold past about 64 dB, by a larger C2 or a shorter
+x2 node pole, costs the slow corners 5 to 8 dB at -40 dBFS, where idle tones
+near 400 kHz to 470 kHz rise in band. This is the loop's own behaviour at a
+large RC scale: with an ideal OTA, a linear gm table, a flat delay and no
+edge effects, R_z × 0.95 with C2 × 1.45 gave 74.8 dB at -40 dBFS on the tt
+file and 66.5 dB at an RC scale of 1.25. R_z × 1.35 (17.3 kohm at tt) is
+built: the fast corner gains 3.8 dB at -6 dBFS, and the slow corners lose
+about 1 dB at -6 dBFS and at most 3.1 dB at -40 dBFS (ss_hot). At this
+placement a shorter pole helps only the fast corner, so C_x is left as it is.
+In the terms of section 8.2, τz = 1.11 and β = 1.41 at tt, 1.2 and 1.1 times
+the exact design with the pole.
+
+8.4 SNDR against the RC scale
+-----------------------------
+
+The plot below scales every capacitance of the loop (C1, C_s, C2, C_x) on the
+tt parameter file of the model bench at commit 26bfd57, so that every time
+constant moves and full scale does not (``tools/loop_study.py scale
+PARAMETERS --design "R_z 12.8 k (before):r_z=0.7407" --level -6 -40 --plot
+doc/rc_scale.png``, no noise, four tones of 2^15 cycles a point). Over the
+scale of 0.78 to 1.25 the -6 dBFS SNDR stays between 65.3 dB and 69.1 dB,
+where the loop before fell to 60.3 dB at 0.78. At -40 dBFS both stay between
+71.9 dB and 75.5 dB above the level on this file.
+
+.. image:: rc_scale.png
+
+8.5 Noise
+---------
+
+The bias cell's filter resistors on the pMOS mirror gates (RF1) and on
+DAC1's tail gate (RF2) were 200 kohm with 1 pF. Their thermal noise moved
+every mirrored current, so the DAC1 tail's relative noise was 5.0·10⁻⁷/√Hz.
+At 20 kohm with 5 pF (1.6 MHz) it is 3.3·10⁻⁷/√Hz at tt and 3.1 to
+3.4·10⁻⁷/√Hz over the corners, and what is left comes from MP1 and MC1
+themselves (30% each of the front end's noise with DAC1 held at +1) and
+RF1 (20%). The reference loop's margin rose from 61° to 69° at ff_cold.
+The additive input noise is unchanged, 52 nV/√Hz at tt and 63 nV/√Hz at
+ss_hot, mostly R_in (18 nV/√Hz each) and the OTA's first stage. Noise and
+jitter together cost 3.3 dB at tt, 2.6 dB at ss_hot, 2.9 dB at ss_cold and
+1.7 dB at ff_cold (model at commit 26bfd57, four tones of 2^16 cycles), where
+at most 1.5 dB was asked. Without the additive noise the cost falls by
+0.6 dB to 1.1 dB, without the tail's noise by 0.3 dB to 1.1 dB, and without
+jitter by 0.3 dB to 0.8 dB.
+
+The model bench prints the additive density over the band (noise_v), the
+same below 20 kHz, where the calibration decides (noise_low_v), and the share
+of the front end's noise power with DAC1 held at +1 that comes from the
+tail's gate line (noise_tail_share). Below 20 kHz the additive density is
+128 nV/√Hz at tt, 157 nV/√Hz at ss_hot, 112 nV/√Hz at ss_cold and
+104 nV/√Hz at ff_cold, two to three times the band's, because flicker noise
+rises there. The tail's gate line holds 85% to 91% of the noise with DAC1 at
++1 (block runs of the model bench's netlists at commit 26bfd57).

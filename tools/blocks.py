@@ -17,7 +17,8 @@ from calibration import FAILURES, Failed, read_pairs
 ROOT      = Path(__file__).resolve().parents[1]
 BENCHES   = ROOT / "benches" / "blocks"
 PERIOD    = 1 / 64e6
-BAND_HZ   = (1e3, 500e3)
+BAND_HZ     = (1e3, 500e3)
+LOW_BAND_HZ = (1e3, 20e3)      # where the calibration decides
 BOLTZMANN = 1.380649e-23
 GM_POINTS = 41
 GM_SPAN_V = 0.2
@@ -68,6 +69,8 @@ SANITY = {
     "c2":           (0.05e-12, 20e-12),
     "c_x2":         (1e-15,   10e-12),
     "noise_v":      (1e-9,    20e-6),
+    "noise_low_v":  (1e-9,    20e-6),
+    "noise_tail_share": (0.0, 1.0),
     "x1_peak_step": (0.1e-3,  1.0),
     "dac1_shift":   (-1e-9,   1e-9),
     # DAC1's charge after the falling clock edge: after the edge, and well
@@ -434,8 +437,8 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
     folder = Path(folder)
     (folder / "probed.spice").write_text(probed())
     log = simulate(folder, "front_end.sp", header, netlist,
-                   ("high.txt", "low.txt", "noise.txt", "tail.txt", "quiet.txt", "gm.txt", "leak.txt", "ac.txt",
-                    "x2node.txt"))
+                   ("high.txt", "low.txt", "noise.txt", "tail.txt", "quiet.txt", "quiet_low.txt", "gm.txt", "leak.txt",
+                    "ac.txt", "x2node.txt"))
     simulate(folder, "step.sp", header, netlist, ("step.txt",))
 
     # DAC states
@@ -488,6 +491,11 @@ def extract(folder: Path, header: str, netlist: str) -> dict:
         raise Failed(f"the input noise with the tail gate grounded is {additive:.4g} V/sqrt(Hz), "
                      f"outside R_in's {thermal:.4g} and noise_v")
     found["noise_additive_v"] = additive
+    found["noise_tail_share"] = 1 - (additive / found["noise_v"]) ** 2
+    low = read_printed(folder / "quiet_low.txt").get("inoise_total", 0) / math.sqrt(LOW_BAND_HZ[1] - LOW_BAND_HZ[0])
+    if not 0.8 * thermal < low:
+        raise Failed(f"the input noise below 20 kHz is {low:.4g} V/sqrt(Hz), under R_in's {thermal:.4g}")
+    found["noise_low_v"] = low
 
     # first integrator after the quantizer's DAC edges
     time, step = read_pairs(folder / "step.txt", 4)

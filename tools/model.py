@@ -407,9 +407,9 @@ def model_figures(folder, header, netlist):
     figures["dr_db"] = dynamic_range(LEVELS, ratios)
     for level, ratio in zip(LEVELS, ratios):
         figures[f"sndr_at_{-level}_dbfs_db"] = ratio
-    for name in ("i1", "i2", "r_in", "c1", "ota_gain", "ota_pole_hz", "r_z", "c2", "noise_v",
-                 "gain_noise", "dac_rise", "dac_fall", "q_trip", "offset", "dac1_shift", "dac1_lag_up",
-                 "dac1_lag_down", "spike_peak"):
+    for name in ("i1", "i2", "r_in", "c1", "ota_gain", "ota_pole_hz", "r_z", "c2", "noise_v", "noise_low_v",
+                 "noise_tail_share", "gain_noise", "dac_rise", "dac_fall", "q_trip", "offset", "dac1_shift",
+                 "dac1_lag_up", "dac1_lag_down", "spike_peak"):
         figures[f"parameter_{name}"] = values[name]
     return figures
 

@@ -116,6 +116,11 @@ alter cngf 1
 noise v(xdut.x1p, xdut.x1n) vu dec 10 1k 500k
 print inoise_total > quiet.txt
 destroy all
+
+* The same below 20 kHz, where the calibration decides
+noise v(xdut.x1p, xdut.x1n) vu dec 10 1k 20k
+print inoise_total > quiet_low.txt
+destroy all
 alter cngf 1e-18
 
 * ----------------------------------------------------------------------------

@@ -102,11 +102,10 @@ transistor benches can be run one at a time while designing, for example
 the simulators that `make model` builds in `build/model/`, so run it after a
 change to the model, its testbenches or the logic.
 
-`make model-corners` runs the model at tt and ff_cold, the corners where no
-row of the sign-off runs it. `signoff sim` holds every row at the corners it
-is given, so the target ends in an error while the model's SNDR at ff_cold
-(59.5 dB) stays below 62 dB, a corner where the specification does not hold
-it. After a sign-off run, `make datasheet-plots` draws the plots of the model's
+`tools/loop_study.py` runs the model on changed parameter files (a group of
+another corner's values, or a common RC scale), and `tools/loop_design.py`
+gives the exact loop coefficients for a delay and an x2 node pole; both are
+for design work outside CI. After a sign-off run, `make datasheet-plots` draws the plots of the model's
 spectrum, SNDR against level, quantizer delay and offsets into `doc/` from
 `build/signoff/alfdelta`. Another run folder is given with `RUN=`. Each plot
 names its run folder in a footnote.
