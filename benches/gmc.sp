@@ -21,8 +21,8 @@ vsupply   vdd_dut   0         {vdd}
 rref      vref_src  vref      1k
 xbias     vdd_load 0 vref spare ib ib_quant spare vcm_x1 vcm spare spare spare dtail x2p x2n bias
 
-vinp      inp_src   0         0.75  ac  0.5
-vinn      inn_src   0         0.75  ac -0.5
+vinp      inp_src   servop    0     ac  0.5
+vinn      inn_src   servon    0     ac -0.5
 rinp      inp_src   x1p       50
 rinn      inn_src   x1n       50
 
@@ -33,16 +33,30 @@ rclk      clk_src   clk       50
 xquant    vdd_load 0 x2p x2n clk ib_quant dp dn dout quantizer
 
 * DAC2 with dout = 1
-xdac      x2p x2n vdd_load 0 dtail_dac 0 dac_switch
+xdac      x2p x2n vdd_load 0 dtail 0 dac_switch
 
-* Returns the DAC2 differential current, half the tail current into each side,
-* so the open-loop outputs stay centred
-vtail     dtail_dac dtail     0
-fbal      x2n       x2p       vtail  0.5
+* x2 servo
+* DAC2 draws its whole tail current from x2p while the bias cell's CM sources
+* feed both sides, so the open-loop outputs would rail. The servo sets the x1
+* difference that holds x2 centred, as the modulator's loop does, and its 1 TH
+* filter keeps it out of every AC analysis. Its gain of 100 leaves x2 about
+* 1 mV off centre, because a gain of 1000 lost the operating point at ff_cold.
+* The tanh keeps x1 within 0.5 V to 1.0 V when the stage cannot hold x2.
+vx1mid    x1mid     0         0.75
+ex2diff   x2sense   0         x2p       x2n       1
+lservo    x2sense   x2slow    1e12
+rservo    x2slow    0         1
+bservop   servop    x1mid     v = -0.25*tanh(200*v(x2slow))
+bservon   servon    x1mid     v =  0.25*tanh(200*v(x2slow))
 
-* CMFB loop probe across R4
-vprobe    xdut.cmfb  xdut.cm_sense  dc 0  ac 0
-iprobe    0          xdut.cmfb      dc 0  ac 0
+* CMFB loop probe in series with R4
+* ngspice cannot split a net inside the cell, so the series source is placed
+* as its Norton equivalent. A current across R4 acts as a source of that
+* current times r4 between R4 and cmfb, with r4 read from the device. A copy
+* of the cell with R4 split and a literal source gave the same margin within
+* 0.001 degree.
+iseries   xdut.cm_sense  xdut.cmfb  dc 0  ac 0
+iprobe    0              xdut.cmfb  dc 0  ac 0
 
 * ----------------------------------------------------------------------------
 * Integrator with held outputs
@@ -82,6 +96,18 @@ let supply_ua = -i(vsupply)*1e6
 let out_cm_v = (v(x2p)+v(x2n))/2
 print supply_ua out_cm_v
 
+* R4 as the solver sees it
+* The model's r_ac reads 12% under the resistance of the AC solution, so r_dc
+* is taken, which matches it within 1e-4. A renamed R4 voids the run.
+let r4_op = @n.xdut.xr4.nr1[r_dc]
+set r4 = "$&r4_op"
+
+* x2 hold
+* Past 10 mV of x2 difference the servo is saturated and x2 has run to a rail,
+* so the CM margin of that state is not reported and its row fails.
+let x2_offset = abs(v(x2p)-v(x2n))
+set x2_offset = "$&x2_offset"
+
 * Differential gain
 ac dec 20 1 1g
 let x2diff = v(x2p)-v(x2n)
@@ -90,23 +116,31 @@ let dc_gain_db = gain_low
 print dc_gain_db
 
 * CMFB loop gain by double injection
+* The break lies between R4 and cmfb. Its return side is the far end of the
+* series source, at v(cmfb) less r4 times the injected current, and the
+* current through the break is the current in R4.
 alter @vinp[acmag]=0
 alter @vinn[acmag]=0
-alter @vprobe[acmag]=1
+alter @iseries[acmag]=1
 ac dec 50 1k 1g
-let loop_v = -v(xdut.cm_sense)/v(xdut.cmfb)
+let loop_v = ($r4 - v(xdut.cmfb))/v(xdut.cmfb)
 set voltage_plot = $curplot
-alter @vprobe[acmag]=0
+alter @iseries[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 50 1k 1g
-let loop_i = i(vprobe)/(1-i(vprobe))
+let break_i = (v(xdut.cmfb) - v(xdut.cm_sense))/$r4
+let loop_i = break_i/(1-break_i)
 let loop = ({$voltage_plot}.loop_v*loop_i - 1)/({$voltage_plot}.loop_v + loop_i + 2)
 let loop_db = db(loop)
 let loop_phase = cph(loop)*180/pi
 meas ac cm_crossing when loop_db=0 fall=1 > /dev/null
 meas ac cm_phase find loop_phase at=cm_crossing > /dev/null
 let cm_pm_deg = 180 + cm_phase
-print cm_pm_deg
+if $x2_offset < 0.01
+  print cm_pm_deg
+else
+  echo "x2 not held, $x2_offset V apart, no CM margin"
+end
 
 * gm2 against x1, outputs at 0.6 V
 * Points 6, 30 and 54 of the sweep are -240, 0 and +240 mV.
