@@ -19,7 +19,7 @@ all: netlist layout model
 # Leaf cells from xschem
 # ----------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/ota_cmfb_split.spice
 
 # xschem needs a ~/.xschem folder, and parallel runs must keep their undo
 # buffer in memory, or some of them exit with no netlist.
@@ -28,6 +28,11 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# The ota with its common-mode loop broken at cmfb, for the ota testbench.
+# It is made from the built netlist, so it cannot drift from the schematic.
+build/netlist/ota_cmfb_split.spice: build/netlist/ota.spice tools/split_net.py
+	$(PYTHON) tools/split_net.py $< --cell ota --net cmfb --name ota_cmfb_split --out $@
 
 # ----------------------------------------------------------------------------
 # Drawn cells from Magic

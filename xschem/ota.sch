@@ -8,6 +8,7 @@ T {ota.sch  Two-stage Miller OTA with resistive CMFB} -2100 -1480 0 0 0.4 0.4 {}
 T {M20 and M16 are narrower than the unit mirror because they run at about 0.15 V more Vds than M19.
 This keeps the CMFB pair near balance, so the output common mode sits within a few mV of vcm.
 vcm also biases the output cascodes and M21, which is why it must stay a clean 0.75 V.
+The bias cell drives vcm through 75 k, so C13 holds it against the output CM that the cascode gates couple in.
 Every device is built of fingers of 5 um or less, as the current per width of the kit moves with finger width.} -2100 -1420 0 0 0.25 0.25 {}
 N -2100 -1120 -1650 -1120 {lab=vdd}
 N -1650 -1120 -900 -1120 {lab=vdd}
@@ -192,7 +193,7 @@ C {lab_pin.sym} -900 -620 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -900 -570 0 1 {name=l11 lab=sinkp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -880 -500 0 1 {name=M11 l=2u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -860 -500 0 1 {name=l12 lab=ib}
-C {sg13g2_pr/rppd.sym} -1140 -690 0 0 {name=R3 w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -1140 -690 0 0 {name=R3 w=0.5u l=94u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -1300 -690 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} -1300 -660 0 0 {name=l13 lab=sense}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -1000 0 0 {name=M6 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -212,7 +213,7 @@ C {lab_pin.sym} 900 -620 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 900 -570 0 0 {name=l21 lab=sinkn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -500 0 0 {name=M12 l=2u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -500 0 0 {name=l22 lab=ib}
-C {sg13g2_pr/rppd.sym} 1140 -690 0 1 {name=R4 w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1140 -690 0 1 {name=R4 w=0.5u l=94u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1300 -690 0 1 {name=C4 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -660 0 1 {name=l23 lab=sense}
 T {M5, M6: CMFB loads, 10 uA each
@@ -238,33 +239,41 @@ leaves 0.38 V on M11} -911 -575 0 1 0.2 0.2 {}
 T {M11, M12: 7 units of M19
 70 uA, 76 uA at their Vds} -911 -455 0 1 0.2 0.2 {}
 T {R3, R4: 305 k, over four times
-the output resistance} -1290 -620 0 0 0.2 0.2 {}
+the output resistance; rhigh puts 5 fF
+on sense from each, rppd 28 fF} -1290 -620 0 0 0.2 0.2 {}
 T {C3, C4: 38 fF, bypass R3, R4
 above 14 MHz for CM loop
-phase margin} -1290 -585 0 0 0.2 0.2 {}
+phase margin} -1290 -565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -500 0 0 {name=M13 l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -500 0 0 {name=l24 lab=ib}
 C {lab_wire.sym} 0 -640 0 0 {name=l25 lab=tail}
 T {tail, 4 units of M19: 40 uA} 11 -455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -1000 0 0 {name=M17 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1760 -940 0 0 {name=l26 lab=cmfb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M14 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M14 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -760 0 0 {name=l27 lab=sense}
 C {lab_pin.sym} 1800 -760 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -1000 0 1 {name=M18 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 -940 0 1 {name=l29 lab=cmref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -760 0 1 {name=M15 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -760 0 1 {name=M15 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -760 0 1 {name=l30 lab=vcm}
 C {lab_pin.sym} 2100 -760 0 1 {name=l31 lab=vss}
 T {M17, M18: diodes, 5 uA
 M17 drives M5, M6 at 1:2} 1811 -915 0 0 0.2 0.2 {}
 T {M14, M15: CMFB pair, 5 uA each
-1 um L, weak inversion} 1811 -715 0 0 0.2 0.2 {}
+weak inversion; 5/0.5 um keeps the
+gate load on sense small} 1811 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1930 -500 0 0 {name=M16 l=2u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1910 -500 0 0 {name=l32 lab=ib}
 C {lab_wire.sym} 1950 -640 0 0 {name=l33 lab=cmtail}
 T {CMFB tail, 10 uA
 narrowed for its higher Vds} 1961 -455 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -2000 -850 0 0 {name=C13 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} -2000 -880 0 0 {name=l43 lab=vcm}
+C {lab_pin.sym} -2000 -820 0 0 {name=l44 lab=vss}
+T {C13: 1 pF on vcm, 26 um a side
+leaves 4% of the output CM on
+M15 at 30 MHz, 25% without it} -1985 -900 0 0 0.2 0.2 {}
 T {Wire loads} -1950 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -1900 -220 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -1900 -250 0 0 {name=l34 lab=tail}
