@@ -6,8 +6,10 @@ ota testbench: first integrator in place with its loads
 .include ../spice/integrator1.spice
 .include ../build/netlist/ota_cmfb_split.spice
 
-* Inductance of the holding elements. The transient lowers it to 1 H, because
-* ngspice cannot take a first time step with 1 TH in the circuit.
+* Inductance of the holding elements. The transient lowers it to 0.1 H, because
+* ngspice cannot take its first 1 ps time step with 1 TH in the circuit, nor
+* with 1 H at tt; from 0.01 H to 0.3 H the step's overshoot at tt moves by
+* 0.01 percentage points.
 .param hold = 1e12
 
 * ----------------------------------------------------------------------------
@@ -260,7 +262,7 @@ set gbw_text = "$&gbw"
 * on the node capacitance, the loop pulls it back, and a loop of low margin
 * rings. Overshoot is the swing past the final value after the peak, over the
 * peak, which for a second-order loop equals the overshoot of a plain step.
-alterparam hold = 1
+alterparam hold = 0.1
 reset
 tran 0.1n 1u 0 0.2n
 let stepcm    = (v(x1pa)+v(x1na))/2

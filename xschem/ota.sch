@@ -194,7 +194,7 @@ C {lab_pin.sym} -900 -570 0 1 {name=l11 lab=sinkp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -880 -500 0 1 {name=M11 l=2u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -860 -500 0 1 {name=l12 lab=ib}
 C {sg13g2_pr/rhigh.sym} -1140 -690 0 0 {name=R3 w=0.5u l=94u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -1300 -690 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1300 -690 0 0 {name=C3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} -1300 -660 0 0 {name=l13 lab=sense}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -1000 0 0 {name=M6 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -1000 0 0 {name=l14 lab=cmfb}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 900 -570 0 0 {name=l21 lab=sinkn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -500 0 0 {name=M12 l=2u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -500 0 0 {name=l22 lab=ib}
 C {sg13g2_pr/rhigh.sym} 1140 -690 0 1 {name=R4 w=0.5u l=94u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1300 -690 0 1 {name=C4 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -690 0 1 {name=C4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -660 0 1 {name=l23 lab=sense}
 T {M5, M6: CMFB loads, 10 uA each
 twice M17; 0.5 um L keeps
@@ -241,28 +241,28 @@ T {M11, M12: 7 units of M19
 T {R3, R4: 305 k, over four times
 the output resistance; rhigh puts 5 fF
 on sense from each, rppd 28 fF} -1290 -620 0 0 0.2 0.2 {}
-T {C3, C4: 38 fF, bypass R3, R4
-above 14 MHz for CM loop
-phase margin} -1290 -565 0 0 0.2 0.2 {}
+T {C3, C4: 55 fF, bypass R3, R4
+and M14's gate above 10 MHz
+for CM loop phase margin} -1290 -565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -500 0 0 {name=M13 l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -500 0 0 {name=l24 lab=ib}
 C {lab_wire.sym} 0 -640 0 0 {name=l25 lab=tail}
 T {tail, 4 units of M19: 40 uA} 11 -455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -1000 0 0 {name=M17 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1760 -940 0 0 {name=l26 lab=cmfb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M14 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -760 0 0 {name=M14 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -760 0 0 {name=l27 lab=sense}
 C {lab_pin.sym} 1800 -760 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -1000 0 1 {name=M18 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 -940 0 1 {name=l29 lab=cmref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -760 0 1 {name=M15 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -760 0 1 {name=M15 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -760 0 1 {name=l30 lab=vcm}
 C {lab_pin.sym} 2100 -760 0 1 {name=l31 lab=vss}
 T {M17, M18: diodes, 5 uA
 M17 drives M5, M6 at 1:2} 1811 -915 0 0 0.2 0.2 {}
 T {M14, M15: CMFB pair, 5 uA each
-weak inversion; 5/0.5 um keeps the
-gate load on sense small} 1811 -715 0 0 0.2 0.2 {}
+weak inversion; 10 um2 holds x1's CM
+offset to a few mV over mismatch} 1811 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1930 -500 0 0 {name=M16 l=2u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1910 -500 0 0 {name=l32 lab=ib}
 C {lab_wire.sym} 1950 -640 0 0 {name=l33 lab=cmtail}
