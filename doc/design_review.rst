@@ -79,9 +79,10 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - low
      - The loop is built for k = 1.1: R_z = 12.9 kohm, C2 = 1 pF,
        I2 = 2.8 uA, C1 = 4 pF.
-     - design section 2; sndr at ss_hot and ss_cold; the model at tt and
-       ff_cold (``make model-corners``, model description, section 5), which
-       gave 59.8 dB at ff_cold, below the estimate, reported only
+     - design section 2; sndr at ss_hot and ss_cold, sndr_every_corner at
+       tt and ff_cold (model bench at every corner). The model gave 59.8 dB
+       at ff_cold on this table, below the estimate, and the loop was
+       retuned (C1).
    * - R7
      - A calibration sample run on the transistor modulator costs 25 CPU
        minutes, 750 for 30 samples.
@@ -272,6 +273,49 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        the 62 dB of the sndr_every_corner row.
      - model bench at every corner (sndr, sndr_every_corner); the RC-scale
        plot of the model description, section 8.4
+   * - C2
+     - The ota bench took the common-mode loop gain as sense/(vcm - sense),
+       but vcm drives four gates (M15, the cascodes M9 and M10, and M21), so
+       at ff_cold the curve was a flat 21.9 dB with a spike at 4 MHz and a
+       phase jump of 100°.
+     - high
+     - The bench breaks the loop at cmfb, between the CMFB amplifier's diode
+       M17 and the gates of M5 and M6 that it drives, in a copy of the
+       netlist cut by tools/split_net.py (a unit test holds the rest of the
+       network to the built one), and reads the margin by double injection.
+       A 5 uA common-mode step into each x1 node runs beside it, and a
+       project row holds its overshoot to 25%. The broken loop has poles in
+       the right half plane, so the step is the proof of a settling loop.
+       Read this way, the OTA of commit 4afd35b had 24.0° to 34.4° of margin
+       and overshot by 31% to 46%, where the bench before gave 56.3° to
+       63.1°. A 1 pF capacitor on vcm (C13) now keeps the output common
+       mode off M15, the sense resistors are rhigh, and the CMFB pair is
+       10/1 um with 55 fF bypasses, which gives 58.2° to 65.8° and 4.2% to
+       7.1% of overshoot (``signoff sim signoff/alfdelta.toml ota --corner
+       tt,ss_hot,ss_cold,ff_cold`` on commit 1823a13, and on a copy with
+       the OTA of commit 4afd35b under both benches). A copy of commit
+       1823a13 with C13 deleted and C3 and C4 at 1 um a side
+       (tests/faults/ota_cm_no_compensation.patch) gave 18.8° and 57%
+       overshoot at ss_hot and 94% without settling at ff_cold.
+     - ota bench at every corner (ota_cm_stability, ota_cm_step)
+   * - C3
+     - The startup bench took as settled the last entry into 1% of the run's
+       own final average, so a state stuck at a rail passes early, and vref
+       and the input common mode stood at 0.6 V from time zero.
+     - medium
+     - The bench compares the final bias current and both common modes with
+       an operating point of the circuit at full supply, within 1% for the
+       current and 5 mV for each common mode, and vref, the inputs and the
+       trim code's high bit ramp with the supply. A run that never settles
+       goes on to 1000 us, so its figure fails the row (design failures,
+       section 6.7). A copy of commit 1823a13 whose reference amplifier takes
+       its tail from the reference current in place of RA1
+       (tests/faults/startup_no_start_path.patch) kept no reference current
+       and x2's common mode at 39 mV, and gave 1000 us in ``signoff sim
+       signoff/alfdelta.toml startup --corner ss_cold``. The bench of commit
+       4afd35b gave 10.65 us on the same copy, over the 10 us limit only by
+       how long the dead state took to stop moving.
+     - startup row at every corner
    * - C4
      - The reference bench holds DAC1's tail at 0.58 V, while in the running
        loop it sits at 0.44 V at ss_cold, where the current is 1.2% lower and
@@ -279,6 +323,25 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - medium
      - Not yet changed; it stays in signoff/pending as full_scale_in_loop.
      - none yet
+   * - C5
+     - The gmc bench returned DAC2's current to x2 through an ideal
+       current-controlled source, and probed the common-mode loop across
+       R4, so neither injection saw the built loop.
+     - medium
+     - The bench drives the gm-C stage from the bias cell's DAC2 tail and
+       CM sources with dout held, and a slow servo on x1 holds x2 at its
+       centre in place of the ideal source. The CM probe sits in series with
+       R4. Its figures at tt are 41.3 dB of gain and 81.6° of CM margin. A
+       copy of commit 1823a13 with R4 drawn 2 mm long
+       (tests/faults/gmc_r4_length_unit.patch) leaves a CM loop gain that
+       never crosses 0 dB, so no margin is read, and a copy with DAC2's
+       tail and CM sources four times their size (dac2_fourfold.patch)
+       gives -15.7 dB of gain and no CM margin; both fail
+       gmc_cm_stability in ``signoff sim signoff/alfdelta.toml gmc --corner
+       tt``. With the bench of commit 4afd35b the same copies passed, at
+       75.8° and 82.6°.
+     - gmc bench at every corner (gmc_cm_stability, gmc_tail_headroom,
+       gmc_pair_headroom)
    * - C6
      - Noise and jitter cost 2.8 dB to 4.2 dB, most of it the thermal noise
        of the bias filter's 200 kohm resistors on DAC1's tail.

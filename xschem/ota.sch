@@ -45,8 +45,6 @@ N -1650 -1000 -1650 -1030 {lab=vdd}
 N -1650 -1030 -1650 -1120 {lab=vdd}
 N -1690 -1000 -1690 -940 {lab=pbias}
 N -1690 -940 -1650 -940 {lab=pbias}
-N -200 -1000 -200 -1030 {lab=vdd}
-N -200 -1030 -200 -1120 {lab=vdd}
 N -200 -970 -200 -880 {lab=firstn}
 N -450 -1000 -450 -1030 {lab=vdd}
 N -450 -1030 -450 -1120 {lab=vdd}
@@ -76,8 +74,6 @@ N -900 -720 -1140 -720 {lab=outp}
 N -1140 -720 -1300 -720 {lab=outp}
 N -1300 -720 -1440 -720 {lab=outp}
 N -1140 -660 -1300 -660 {lab=sense}
-N 200 -1000 200 -1030 {lab=vdd}
-N 200 -1030 200 -1120 {lab=vdd}
 N 200 -970 200 -880 {lab=firstp}
 N 450 -1000 450 -1030 {lab=vdd}
 N 450 -1030 450 -1120 {lab=vdd}
@@ -110,8 +106,6 @@ N 1140 -660 1300 -660 {lab=sense}
 N 0 -500 0 -470 {lab=vss}
 N 0 -530 0 -640 {lab=tail}
 N 0 -470 0 -380 {lab=vss}
-N 1800 -1000 1800 -1030 {lab=vdd}
-N 1800 -1030 1800 -1120 {lab=vdd}
 N 1760 -1000 1760 -940 {lab=cmfb}
 N 1760 -940 1800 -940 {lab=cmfb}
 N 1800 -970 1800 -940 {lab=cmfb}
@@ -119,8 +113,6 @@ N 1800 -940 1800 -790 {lab=cmfb}
 N 1760 -760 1720 -760 {lab=sense}
 N 1800 -730 1800 -640 {lab=cmtail}
 N 1800 -640 1950 -640 {lab=cmtail}
-N 2100 -1000 2100 -1030 {lab=vdd}
-N 2100 -1030 2100 -1120 {lab=vdd}
 N 2140 -1000 2140 -940 {lab=cmref}
 N 2140 -940 2100 -940 {lab=cmref}
 N 2100 -970 2100 -940 {lab=cmref}
@@ -293,3 +285,24 @@ C {sg13g2_pr/cap_cpara.sym} -360 -220 0 0 {name=C12 model=cparasitic C=3f spicep
 C {lab_pin.sym} -360 -250 0 0 {name=l41 lab=sense}
 C {lab_pin.sym} -1900 -160 0 0 {name=l42 lab=vss}
 T {lumped wire capacitance of each net} -240 -230 0 0 0.2 0.2 {}
+N -200 -1120 -200 -1105 {lab=vdd}
+N -200 -1045 -200 -1030 {lab=src_r5}
+C {sg13g2_pr/rppd.sym} -200 -1075 0 0 {name=R5 w=1e-6 l=19.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -1000 0 0 {name=l60 lab=vdd}
+N 200 -1120 200 -1105 {lab=vdd}
+N 200 -1045 200 -1030 {lab=src_r6}
+C {sg13g2_pr/rppd.sym} 200 -1075 0 0 {name=R6 w=1e-6 l=19.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -1000 0 1 {name=l61 lab=vdd}
+N 1800 -1120 1800 -1105 {lab=vdd}
+N 1800 -1045 1800 -1030 {lab=src_r7}
+C {sg13g2_pr/rppd.sym} 1800 -1075 0 0 {name=R7 w=1e-6 l=38.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -1000 0 1 {name=l62 lab=vdd}
+N 2100 -1120 2100 -1105 {lab=vdd}
+N 2100 -1045 2100 -1030 {lab=src_r8}
+C {sg13g2_pr/rppd.sym} 2100 -1075 0 0 {name=R8 w=1e-6 l=38.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -1000 0 0 {name=l63 lab=vdd}
+T {R5, R6: 5 k, 50 mV, cut M5 and M6
+from 27% of the input noise to 5%} -440 -1110 0 0 0.2 0.2 {}
+T {R7, R8: 10 k, the same drop at half
+the current; 20 k lowers the cmfb pole
+to 44 deg of CM margin at ss_hot} 1840 -1110 0 0 0.2 0.2 {}
