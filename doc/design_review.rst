@@ -289,11 +289,12 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        Read this way, the OTA of commit 4afd35b had 24.0° to 34.4° of margin
        and overshot by 31% to 46%, where the bench before gave 56.3° to
        63.1°. A 1 pF capacitor on vcm (C13) now keeps the output common
-       mode off M15, the sense resistors are rhigh, and the CMFB pair is
-       10/1 um with 55 fF bypasses, which gives 58.2° to 65.8° and 4.2% to
-       7.1% of overshoot (``signoff sim signoff/alfdelta.toml ota --corner
-       tt,ss_hot,ss_cold,ff_cold`` on commit 1823a13, and on a copy with
-       the OTA of commit 4afd35b under both benches). A copy of commit
+       mode off M15, the sense resistors are rhigh, the CMFB pair is
+       10/1 um with 55 fF bypasses, and the CMFB loads carry 50 mV of
+       degeneration. That gives 53.3° to 61.5° and 5.5% to 9.9% of
+       overshoot (``signoff sim signoff/alfdelta.toml ota --corner
+       tt,ss_hot,ss_cold,ff_cold`` on commit 1159778; the OTA of commit
+       4afd35b was read in a copy under both benches). A copy of commit
        1823a13 with C13 deleted and C3 and C4 at 1 um a side
        (tests/faults/ota_cm_no_compensation.patch) gave 18.8° and 57%
        overshoot at ss_hot and 94% without settling at ff_cold.
