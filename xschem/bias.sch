@@ -36,12 +36,19 @@ RF1, CF1: 20 k and 5 pF, 1.6 MHz. RF1's
 thermal noise moves every mirrored current,
 DAC1's tail among them, so it is kept small} 620 600 0 0 0.2 0.2 {}
 T {MP1: pass device, 10 uA,
-0.48 V of room at 1.08 V
+0.40 V of room at 1.08 V
+RM1: 0.4 R_u, sets MP1's drain near nd,
+so MC1 copies it at the same Vsd
+(0.9% short at ss_cold without it)
 RR1 to RR3: R_ref = 3 R_u,
 same unit as R_in
 CW1: wire load on vfb} 860 600 0 0 0.2 0.2 {}
 T {MC1: copy of MP1
 MN1: 30 um2 for 1/f noise and matching
+MR1: DAC switch at half width, gate at vdd.
+MN1's drain then sits at DAC1's tail voltage
+and MT1 copies it at the same Vds, 2% short
+at ss_cold with a plain diode
 RN1: 0.3 V degeneration at 10 uA
 RF2, CF2: as RF1, CF1, at DAC1's tail gate} 1080 600 0 0 0.2 0.2 {}
 T {MC2: second copy of MP1
@@ -76,6 +83,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 80 460 0 0 {name=MA6 w=4u l=2u ng=1 m=1 model=sg1
 C {sg13g2_pr/rppd.sym} 100 130 0 0 {name=RA1 w=0.5e-6 l=290e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 620 150 0 0 {name=CA1 w=55e-6 l=55e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MP1 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 920 190 0 0 {name=RM1 w=1e-6 l=31.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 920 330 0 0 {name=RR1 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 920 420 0 0 {name=RR2 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 920 510 0 0 {name=RR3 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -84,6 +92,7 @@ C {sg13g2_pr/rppd.sym} 760 170 2 1 {name=RF1 w=0.5e-6 l=38.9e-6 model=rppd body=
 C {sg13g2_pr/cap_cmim.sym} 760 60 0 0 {name=CF1 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 100 0 0 {name=MC1 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 330 0 1 {name=MN1 w=10u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1100 460 0 0 {name=RN1 w=1e-6 l=115.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1200 290 0 0 {name=RF2 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CF2 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -159,7 +168,9 @@ N 620 0 620 120 {lab=vdd}
 N 620 180 620 230 {lab=pg}
 N 920 100 920 70 {lab=vdd}
 N 920 0 920 70 {lab=vdd}
-N 920 130 920 270 {lab=vfb}
+N 920 130 920 160 {lab=pm}
+C {lab_wire.sym} 920 145 0 0 {name=l43 lab=pm}
+N 920 220 920 270 {lab=vfb}
 N 920 270 920 300 {lab=vfb}
 N 540 270 840 270 {lab=vfb}
 N 840 270 920 270 {lab=vfb}
@@ -182,7 +193,11 @@ N 1100 0 1100 70 {lab=vdd}
 N 1060 100 1020 100 {lab=pgf}
 C {lab_pin.sym} 1020 100 0 0 {name=l11 lab=pgf}
 N 1100 130 1100 250 {lab=nd}
-N 1100 250 1100 300 {lab=nd}
+C {lab_pin.sym} 1100 300 0 1 {name=l44 lab=nm}
+C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=nd}
+C {lab_pin.sym} 980 300 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 1020 300 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1020 330 0 1 {name=l48 lab=nm}
 C {lab_wire.sym} 1100 200 0 0 {name=l12 lab=nd}
 C {lab_pin.sym} 1100 330 0 0 {name=l13 lab=vss}
 N 1140 330 1140 250 {lab=nd}
