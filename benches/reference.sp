@@ -23,6 +23,31 @@ Vc2p   d2cmp 0  0.6
 Vc2n   d2cmn 0  0.6
 
 * ----------------------------------------------------------------------------
+* DAC1 tail at its modulator operating point
+* ----------------------------------------------------------------------------
+* Vs1 holds d1tail at a fixed 0.58 V, while in the modulator the DAC switch
+* that dout turns on sets it, 0.45 V to 0.59 V over the corners. This copy
+* drives the real switch pair as the modulator does with dout at 1 (gate at
+* the supply, drains and CM sources at the summing nodes' 0.6 V), so its tail
+* finds its own voltage. It has its own supply to keep supply_ua that of one
+* cell.
+Vddl   vddl  0     {vdd}
+Xloop  vddl 0 vref lota lgmc lqnt ltrm lcm1 lcm2
++      ltail lsump lsumn ld2t ld2p ld2n bias
+Vlota  lota  0  0.45
+Vlgmc  lgmc  0  0.45
+Vlqnt  lqnt  0  0.45
+Vltrm  ltrm  0  0.35
+Vld2t  ld2t  0  0.5
+Vld2p  ld2p  0  0.6
+Vld2n  ld2n  0  0.6
+Xdac   lsump lsumn lhigh 0 lswitch 0 dac_switch
+Vlt1   lswitch ltail 0
+Vhigh  lhigh 0     {vdd}
+Vsump  lsump 0     0.6
+Vsumn  lsumn 0     0.6
+
+* ----------------------------------------------------------------------------
 * Start-up copies: a 1 ms supply ramp, and a start from pg at the supply
 * ----------------------------------------------------------------------------
 Vdds   vdds  0     PWL(0 0 1m {vdd})
@@ -50,11 +75,15 @@ let trim_ua = i(vtrm) * 1e6
 let vcm1_v = v(vcm1)
 let vcm2_v = v(vcm2)
 let pg = v(xbias.pg)
-let pass_vsd_v = v(vdd) - v(xbias.vfb)
+let pass_vsd_v = v(vdd) - v(xbias.pm)
 set main_cm = "$&dac1_cm_ua"
 print fullscale_mv ib_ota_ua dac1_tail_ua dac1_cm_ua dac2_tail_ua dac2_cm_ua trim_ua vcm1_v vcm2_v pg pass_vsd_v
 let supply_ua = -i(vdd) * 1e6
 print supply_ua
+let fullscale_loop_mv = i(vlt1) * ru * 1e3
+let dac1_tail_loop_ua = i(vlt1) * 1e6
+let d1tail_loop_v     = v(ltail)
+print fullscale_loop_mv dac1_tail_loop_ua d1tail_loop_v
 ac dec 40 1k 1g
 let h = v(xbias.vfb) / v(vref)
 let loop = h / (1 - h)
