@@ -32,9 +32,10 @@ MA3, MA4: mirror diode on the feedback side,
 so pg falls when vfb is low} 300 600 0 0 0.2 0.2 {}
 T {CA1: 4.5 pF dominant pole at pg,
 PM against the vfb pole
-RF1, CF1: 20 k and 5 pF, 1.6 MHz. RF1's
+RF1, CF1: 16 k and 6.3 pF, 1.6 MHz. RF1's
 thermal noise moves every mirrored current,
-DAC1's tail among them, so it is kept small} 620 600 0 0 0.2 0.2 {}
+DAC1's tail among them, so it is kept small.
+At 20 k it was 47% of the tail's noise} 620 600 0 0 0.2 0.2 {}
 T {MP1: pass device, 10 uA,
 0.40 V of room at 1.08 V
 RM1: 0.4 R_u, sets MP1's drain near nd,
@@ -50,7 +51,7 @@ MN1's drain then sits at DAC1's tail voltage
 and MT1 copies it at the same Vds, 2% short
 at ss_cold with a plain diode
 RN1: 0.3 V degeneration at 10 uA
-RF2, CF2: as RF1, CF1, at DAC1's tail gate} 1080 600 0 0 0.2 0.2 {}
+RF2, CF2: 20 k and 5 pF at DAC1's tail gate} 1080 600 0 0 0.2 0.2 {}
 T {MC2: second copy of MP1
 MN3: undegenerated diode, so the sink
 below pd keeps its room at ss_cold
@@ -88,8 +89,8 @@ C {sg13g2_pr/rppd.sym} 920 330 0 0 {name=RR1 w=1e-6 l=77.55e-6 model=rppd body=v
 C {sg13g2_pr/rppd.sym} 920 420 0 0 {name=RR2 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 920 510 0 0 {name=RR3 w=1e-6 l=77.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 840 360 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 760 170 2 1 {name=RF1 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 760 60 0 0 {name=CF1 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 170 2 1 {name=RF1 w=0.5e-6 l=31.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 760 60 0 0 {name=CF1 w=64.8e-6 l=64.8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 100 0 0 {name=MC1 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 330 0 1 {name=MN1 w=10u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
