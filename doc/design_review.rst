@@ -322,8 +322,22 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
        loop it sits at 0.44 V at ss_cold, where the current is 1.2% lower and
        the tail device is 40 mV from its knee.
      - medium
-     - Not yet changed; it stays in signoff/pending as full_scale_in_loop.
-     - none yet
+     - Both mirrors of DAC1's tail now copy at matched drain voltages: a
+       replica switch MR1 holds the MN1 diode's drain at the tail's
+       voltage, and RM1 lowers the pass device's drain to that of its copy
+       MC1. Before, MT1 copied MN1 at 0.15 V of Vds against 0.42 V, and MC1
+       copied MP1 at 0.37 V of Vsd against 0.48 V. RF1 went to 16 kohm with
+       6.3 pF to hold the tail's noise. The reference bench drives the real
+       switch pair from a second bias cell and prints fullscale_loop_mv,
+       which agreed within 0.2 mV with dc_mean decks at zero input probed
+       outside CI, and the full_scale_in_loop row holds it within 1% of
+       400 mV. In-loop full scale went from 388.2 mV to 397.9 mV to 398.6 mV
+       to 400.9 mV over the corners (design failures, section 7.14). A copy
+       of commit 9d15b7f with the old mirror
+       (tests/faults/full_scale_before.patch) gave 388.19 mV at ss_cold and
+       393.53 mV at ss_hot in ``signoff sim signoff/alfdelta.toml reference
+       --corner tt,ss_hot,ss_cold,ff_cold``, missing the row.
+     - reference bench at every corner (full_scale_in_loop); dc_mean
    * - C5
      - The gmc bench returned DAC2's current to x2 through an ideal
        current-controlled source, and probed the common-mode loop across

@@ -74,7 +74,7 @@ def write_curve(folder, base):
     for magnitude in sorted(FITTED + BETWEEN):
         for sign in (1, -1):
             delay = base - 1e-12 * math.log10(magnitude / 0.1) + (2e-12 if sign < 0 else 0)
-            lines.append(f"curve_point {sign * magnitude:.6g} {delay:.6e} 1.2e-10 1.98e-05 {delay - 40e-12:.6e}")
+            lines.append(f"curve_point {sign * magnitude:.6g} {delay:.6e} 1.2e-10 {sign * 1.98e-05:.6g} {delay - 40e-12:.6e}")
             lines.append("Reference value :  0.00000e+00")
             modelled.append(f"{sign * magnitude:.9e} {(delay + 1e-12) * 1e9:.6f}")
     lines.append("curve_trips -0.00205 -0.00207")

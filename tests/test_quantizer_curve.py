@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from quantizer_curve import BETWEEN, FITTED, Failed, deck, edges, points, table, trips  # noqa: E402
+from quantizer_curve import BETWEEN, FITTED, LARGE, Failed, deck, edges, points, table, trips  # noqa: E402
 
 MAGNITUDES = sorted(FITTED + BETWEEN)
 
@@ -88,6 +88,20 @@ def test_delay_without_a_dac_edge_fails():
         points(log_of(lambda value: 1e-9), MAGNITUDES)
 
 
+def test_point_without_a_dac_swing_fails():
+    text = log_of(flat).replace("curve_point 0.01 8.15e-09 8e-11 4e-05", "curve_point 0.01 8.15e-09 8e-11 5.2e-10")
+    assert "5.2e-10" in text
+    with pytest.raises(Failed, match="did not flip"):
+        points(text, MAGNITUDES)
+
+
+def test_point_with_the_other_side_s_swing_fails():
+    text = log_of(flat).replace("curve_point 0.01 8.15e-09 8e-11 4e-05", "curve_point 0.01 8.15e-09 8e-11 -4e-05")
+    assert "8e-11 -4e-05" in text
+    with pytest.raises(Failed, match="did not flip"):
+        points(text, MAGNITUDES)
+
+
 def test_charge_far_from_the_midpoint_fails():
     with pytest.raises(Failed, match="charge"):
         points(log_of(flat, tail=1e-9), MAGNITUDES)
@@ -99,9 +113,9 @@ def test_missing_trips_fail():
 
 
 def test_curve_without_the_search_flips_to_both_sides_in_one_run():
-    text = deck("/some/header.spice", "/some/cells.spice", (1e-2, 3e-2, 1e-1), search=False)
+    text = deck("/some/header.spice", "/some/cells.spice", LARGE, search=False)
     assert "let both   = 1" in text and "let trips  = vector(2)*0" in text
-    assert "compose magnitudes values 0.01 0.03 0.1" in text
+    assert "compose magnitudes values 0.03 0.05 0.1" in text
     searched = deck("/some/header.spice", "/some/cells.spice", (1e-2, 3e-2, 1e-1), search=True)
     assert "let both   = 0" in searched and "while step < 11" in searched
 

@@ -19,8 +19,10 @@ PERIOD    = 15.625e-9
 # model's interpolation
 FITTED    = (1e-5, 1e-4, 1e-3, 1e-2, 1e-1)
 BETWEEN   = (3e-5, 3e-4, 3e-3, 3e-2)
-# Without the trip search, only inputs far beyond any trip point are used
-LARGE     = (1e-2, 3e-2, 1e-1)
+# Without the trip search, only inputs far beyond any trip point are used.
+# A mismatch sample's quantizer can trip at 10 mV or more (sample 18 of the
+# calibration bench at commit 02e4d38), so 10 mV is not among them.
+LARGE     = (3e-2, 5e-2, 1e-1)
 
 FAILURES  = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                        r"interrupted due to error|no such vector", re.I | re.M)
@@ -110,9 +112,14 @@ def points(text, magnitudes):
     inputs = sorted(point[0] for point in found)
     if len(inputs) != len(wanted) or not all(math.isclose(a, b, rel_tol=1e-4) for a, b in zip(inputs, wanted)):
         raise Failed(f"the log holds {len(found)} curve points, not one at each of {len(wanted)} inputs")
+    full = max(abs(point[3]) for point in found) if found else 0.0
     for point in found:
         if not all(math.isfinite(value) for value in point):
             raise Failed(f"curve point {point} is not finite")
+        # A point whose DAC current did not turn is no flip, whatever its timing
+        if not point[3] * math.copysign(1.0, point[0]) > 0.5 * full:
+            raise Failed(f"the DAC current moved by {point[3]:.3g} A at {point[0] * 1e3:.3g} mV, "
+                         f"against {full:.3g} A at the largest flip, so the quantizer did not flip there")
         if not (0.3 * PERIOD < point[1] < 0.8 * PERIOD and 0.3 * PERIOD < point[4] < 0.8 * PERIOD):
             raise Failed(f"delay {point[1] * 1e9:.3g} ns at {point[0] * 1e3:.3g} mV, so the DAC did not follow")
         if abs(point[1] - point[4]) > point[2] + 0.02 * PERIOD:
