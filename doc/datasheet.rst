@@ -146,9 +146,10 @@ the sign-off combine them as listed in section 4.
 4. Performance
 ==============
 
-The figures below come from ``signoff run signoff/alfdelta.toml`` as
-``.ci/run`` made it in a fresh clone of commit 9969c1a, which ended in
-SIGNOFF PASS. The four corners of that run are listed first.
+The figures below come from ``signoff run signoff/alfdelta.toml`` on commit
+02e4d38, and the calibration rows from ``signoff sim signoff/alfdelta.toml
+calibration --corner tt`` on commit 55240f4, whose change touched only the
+calibration samples. The four corners of that run are listed first.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +182,8 @@ SIGNOFF PASS. The four corners of that run are listed first.
 
 Each row of the specification is listed with its limit and its figure at
 every corner where it is held. The margin is taken from the worst figure.
+The model's SNDR is held at ss_hot and ss_cold by the specification and at
+tt and ff_cold by a row of the project.
 
 .. list-table::
    :header-rows: 1
@@ -199,112 +202,112 @@ every corner where it is held. The margin is taken from the worst figure.
      - 1.56
      - 0.78
      - 0.78
-     - 0.78
+     - 1.56
      - 0.44
      - extracted
    * - SNDR, -6 dBFS, 93.75 kHz, 2048 cycles (dB)
      - ≥ 62
-     - 67.22
+     - 66.73
      -
      -
      -
-     - 5.22
+     - 4.73
      - extracted
    * - SNDR, -6 dBFS, 98.6 kHz, 2^16 cycles, 5 ps jitter, noise (dB)
      - ≥ 62
-     - 
-     - 64.02
-     - 64.74
-     - 
-     - 2.02
+     - 65.82
+     - 63.74
+     - 65.08
+     - 63.00
+     - 1.00
      - model
    * - Supply power while converting (mW)
      - ≤ 1.2
-     - 0.526
+     - 0.529
      -
      -
      -
-     - 0.674
+     - 0.671
      - extracted
    * - Start-up, bias and both common modes settled (us)
      - ≤ 10
-     - 4.95
-     - 5.46
-     - 6.08
-     - 4.59
-     - 3.92
+     - 2.53
+     - 3.32
+     - 3.63
+     - 2.06
+     - 6.37
      - extracted
    * - Clock-to-DAC delay change, 0.1 mV to 100 mV (% of T)
      - ≤ 2
-     - 0.0001
+     - 0.0000
      - 0.0006
-     - 0.0001
-     - 0.0001
+     - 0.0000
+     - 0.0000
      - 2.0
      - extracted
    * - Excess loop delay (T)
      - 0.45 to 0.60
      - 0.517 to 0.521
-     - 0.527 to 0.532
+     - 0.526 to 0.532
      - 0.527 to 0.533
      - 0.511 to 0.515
      - 0.061
      - extracted
    * - OTA DC gain (dB)
      - ≥ 50
-     - 62.0
+     - 62.3
      - 57.3
-     - 60.5
-     - 65.6
+     - 61.0
+     - 66.0
      - 7.3
      - schematic
    * - First integrator loop phase margin (deg)
      - ≥ 60
-     - 74.2
-     - 79.2
-     - 75.4
-     - 62.8
-     - 2.8
+     - 74.3
+     - 79.4
+     - 75.3
+     - 62.7
+     - 2.7
      - schematic
    * - OTA CMFB phase margin (deg)
      - ≥ 45
-     - 57.4
-     - 57.9
-     - 63.1
      - 56.3
-     - 11.3
+     - 56.8
+     - 61.5
+     - 53.3
+     - 8.3
      - schematic
    * - gm-C CMFB phase margin (deg)
      - ≥ 45
-     - 77.4
-     - 78.2
-     - 81.6
-     - 75.5
-     - 30.5
+     - 81.7
+     - 82.2
+     - 86.5
+     - 80.0
+     - 35.0
      - schematic
    * - Reference loop phase margin (deg)
      - ≥ 45
-     - 70.8
-     - 78.1
-     - 69.3
-     - 61.3
-     - 16.3
+     - 83.6
+     - 97.0
+     - 79.8
+     - 70.2
+     - 25.2
      - schematic
    * - Trim step, input-referred (mV)
      - ≤ 0.5
-     - 0.410
-     - 0.411
-     - 0.397
-     - 0.418
-     - 0.082
+     - 0.412
+     - 0.413
+     - 0.399
+     - 0.420
+     - 0.080
      - schematic
    * - Model delay curve against the extracted quantizer (ps)
      - ≤ 20
-     - 0.33
-     - 1.32
-     - 0.23
-     - 0.33
-     - 18.7
+     - 0.22
+     - 0.25
+     - 0.20
+     - 0.22
+     - 19.8
      - model, extracted
 
 The excess loop delay is given over the flips of the quantizer testbench at
@@ -321,6 +324,24 @@ The rows that the design adds are listed below, from the same run.
      - ss_hot
      - ss_cold
      - ff_cold
+   * - SNDR of the model, as above, at tt and ff_cold (dB)
+     - ≥ 62
+     - 65.82
+     -
+     -
+     - 63.00
+   * - DAC1 full scale at its tail voltage in the loop (mV)
+     - 396 to 404
+     - 400.2
+     - 401.1
+     - 398.7
+     - 399.8
+   * - OTA output CM overshoot after a 5 uA CM step (%)
+     - ≤ 25
+     - 8.4
+     - 9.0
+     - 5.5
+     - 9.9
    * - Least Vds of the OTA input pair and tail (V)
      - ≥ 0.1
      - 0.281
@@ -336,37 +357,37 @@ The rows that the design adds are listed below, from the same run.
    * - Least Vds of the gm-C pair (V)
      - ≥ 0.1
      - 0.423
-     - 0.293
-     - 0.381
+     - 0.294
+     - 0.382
      - 0.543
    * - Reference current after a 1 ms supply ramp, over its steady value
      - 0.98 to 1.02
-     - 0.9992
-     - 0.9997
-     - 0.9997
-     - 0.9987
+     - 0.9996
+     - 0.9998
+     - 0.9999
+     - 0.9993
    * - Reference start from its pass gate at the supply (us)
      - ≤ 10
-     - 2.76
-     - 3.14
-     - 3.45
-     - 2.40
+     - 1.80
+     - 2.31
+     - 2.68
+     - 1.38
    * - Model replayed on transistor decisions, rms error of x2 (%)
      - ≤ 14
-     - 11.1
+     - 11.6
      -
      -
-     - 9.2
+     - 8.7
    * - Model replayed on transistor decisions, rms error of x1 (%)
      - ≤ 4
-     - 2.39
+     - 1.14
      -
      -
-     - 2.55
+     - 0.77
 
-The stretch rows are printed and gate nothing. The model gives 64.02 dB and
-64.74 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
-71.12 dB and 73.51 dB against 72 dB.
+The stretch rows are printed and gate nothing. The model gives 63.74 dB and
+65.08 dB of SNDR at ss_hot and ss_cold against 68 dB, and a dynamic range of
+70.75 dB and 72.45 dB against 72 dB.
 
 5. Conversion, power and noise
 ==============================
@@ -384,9 +405,9 @@ transient) are plotted below.
 
 .. image:: spectrum.png
 
-At the two other corners, ``make model-corners`` on commit 9969c1a gave the
-figures below. The specification holds SNDR at the slow corner only, so
-these are reported.
+The model's figures at every corner are listed below, from the model bench
+of the same run (SNDR with noise and 5 ps of jitter over 2^16 cycles,
+dynamic range from tones of -70 dBFS to -20 dBFS over 2^14 cycles).
 
 .. list-table::
    :header-rows: 1
@@ -395,22 +416,29 @@ these are reported.
      - SNDR
      - Dynamic range
    * - tt
-     - 64.80 dB
-     - 73.34 dB
+     - 65.82 dB
+     - 73.41 dB
+   * - ss_hot
+     - 63.74 dB
+     - 70.75 dB
+   * - ss_cold
+     - 65.08 dB
+     - 72.45 dB
    * - ff_cold
-     - 59.92 dB
-     - 72.42 dB
+     - 63.00 dB
+     - 72.70 dB
 
-At ff_cold the RC products are about 19% below typical (k = 0.81), which
-sets the loop's coefficients low. The design review's estimate for that
-corner was 63.7 dB of SQNR. On three noise-free records of 8192 cycles the
-transistors give 60.45 dB there on average and the model 59.40 dB (model
-description, section 5).
+The RC products span 0.80 of typical at ff_cold to 1.23 at ss_hot, and R_z
+was set over that spread (model description, section 8). Noise-free records
+of the transistor modulator over 8192 cycles give 67.23 dB at tt, 64.33 dB at
+ss_hot and 62.27 dB at ff_cold, 2.6 dB to 3.8 dB under the model on the same
+stimulus (model description, section 8.6), so the model's margin at ff_cold
+is not yet carried by the transistors.
 
 5.1 Power
 ---------
 
-The modulator draws 0.526 mW at tt while converting (transistor run of the
+The modulator draws 0.529 mW at tt while converting (transistor run of the
 power testbench, extracted quantizer). The calibration logic is not in that
 figure. The flow's own estimate for the routed logic, with the flow's default
 switching activity, is 0.60 mW at its slow corner and 0.93 mW at its fast
@@ -425,34 +453,38 @@ ngspice's devices are silent in a transient, so the noise is an estimate
 from ``.noise`` of the front end with DAC1 held in one state. It splits into
 an additive input noise and the relative noise of DAC1's tail current, which
 sets full scale and so reaches the input multiplied by the input. The table
-gives both at each corner, from the model bench of the same run at ss_hot
-and ss_cold and of ``make model-corners`` at tt and ff_cold.
+gives both at each corner, from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Additive input noise
+     - Additive, below 20 kHz
      - DAC1 tail, relative
    * - tt
-     - 52.2 nV/√Hz
-     - 4.96·10⁻⁷ /√Hz
+     - 47.6 nV/√Hz
+     - 104 nV/√Hz
+     - 3.32·10⁻⁷ /√Hz
    * - ss_hot
-     - 63.2 nV/√Hz
-     - 4.99·10⁻⁷ /√Hz
+     - 57.2 nV/√Hz
+     - 126 nV/√Hz
+     - 3.48·10⁻⁷ /√Hz
    * - ss_cold
-     - 47.1 nV/√Hz
-     - 5.10·10⁻⁷ /√Hz
+     - 43.4 nV/√Hz
+     - 92 nV/√Hz
+     - 3.38·10⁻⁷ /√Hz
    * - ff_cold
-     - 43.0 nV/√Hz
-     - 4.74·10⁻⁷ /√Hz
+     - 39.4 nV/√Hz
+     - 85 nV/√Hz
+     - 3.06·10⁻⁷ /√Hz
 
-The noise budget was 43 nV/√Hz for everything. The tail's noise comes from
-the bias filter's 200 kohm resistor on the pMOS mirror gates (design
-failures, section 7.3). At a -6 dBFS tone it is about 70 nV/√Hz at the input,
-and at ss_hot noise and jitter together take the model's SNDR from 67.10 dB
-to 64.02 dB (2^16 cycles, the noise-free run outside CI with the parameter
-file of the same run).
+The noise budget was 43 nV/√Hz for everything, which ss_hot and tt still
+exceed. What remains is R_in, DAC1's tail and CM sources with their
+degeneration resistors, and the OTA's input pair (design failures, section
+3.9). At a -6 dBFS tone the tail's noise is about 47 nV/√Hz at the input.
+Noise and jitter together cost the model 1.8 dB at ff_cold to 4.1 dB at tt
+(model description, section 8.5).
 
 
 6. Calibration
@@ -498,8 +530,8 @@ Each of 30 mismatch samples at tt takes its untrimmed offset and its trim
 steps from DC operating points of the transistor front end, and then the
 model with those figures is calibrated by the logic in Verilator, with noise and
 jitter. The offset after calibration is the sample's own offset with the
-final code's trim shift. The figures below come from the calibration bench of
-the same run.
+final code's trim shift. The figures below come from the calibration bench
+run on commit 55240f4 (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -508,25 +540,25 @@ the same run.
      - Figure
      - Limit
    * - Offset before trim, sigma
-     - 1.38 mV
+     - 1.24 mV
      - reported
    * - Offset before trim, range
-     - -2.29 mV to +4.42 mV
+     - -3.37 mV to +2.44 mV
      -
    * - Untrimmed offset over the trim half-range, sigma
-     - 0.106
+     - 0.095
      - ≤ 0.25
    * - Trim half-range
-     - 12.65 mV to 13.30 mV
+     - 12.52 mV to 13.46 mV
      -
    * - Trim steps
-     - 0.097 mV to 0.649 mV
+     - 0.097 mV to 0.688 mV
      -
    * - Offset after calibration, largest magnitude
-     - 0.442 mV
+     - 0.382 mV
      - ≤ 0.5 mV
    * - Offset after calibration, mean magnitude
-     - 0.164 mV
+     - 0.160 mV
      -
    * - Calibration time from reset
      - 0.492 ms in every sample
@@ -567,9 +599,10 @@ times as below, from the flow of the same run.
 
 The real-number model and its parameters are described in the model
 description. Replayed on a transistor record's decisions at tt and ff_cold,
-its x2 differs from the transistors' by 11.1% and 9.2% of its rms (limit
-14%) and its x1 by 2.39% and 2.55% (limit 4%). Its own delay path matches
-the extracted quantizer within 1.32 ps (limit 20 ps). The quantizer's delay
+its x2 differs from the transistors' by 11.6% and 8.7% of its rms (limit
+14%) and its x1 by 1.14% and 0.77% (limit 4%). Its own delay path matches
+the extracted quantizer within 0.25 ps (limit 20 ps). Its noise-free SNDR
+on long transistor records is given in the model description, section 8.6. The quantizer's delay
 against input, extracted and from the model's delay path, is plotted below
 for every corner.
 
@@ -581,7 +614,7 @@ for every corner.
 The quantizer and the DAC switch are drawn in Magic from the PDK's device
 generators and extracted with capacitance only. The calibration logic is
 placed and routed by the PDK's stock OpenROAD flow. Each drawn cell's
-configuration ended in SIGNOFF PASS in the same run, with no DRC error and an
+configuration ends in SIGNOFF PASS in ``.ci/run``, with no DRC error and an
 LVS match. The table lists the three blocks.
 
 .. list-table::

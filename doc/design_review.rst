@@ -13,9 +13,10 @@ testbench or run that shows the fix. Findings R1 to R8 came from the first
 review, S1 to S5 from the second, T1 to T3 from the review of the first
 whole modulator, M1 and M4 from the review of the first release that
 ended in SIGNOFF PASS, and C1 to C6 from a review of its circuits and
-benches. The figures given for R1, R2 and R5
-come from `signoff sim signoff/alfdelta.toml BENCH` of the reference, ota and
-gmc testbenches at every corner, on the schematics of commit f02cbac.
+benches. The figures given for R2 and R5
+come from `signoff sim signoff/alfdelta.toml BENCH` of the ota and gmc
+testbenches at every corner, on the schematics of commit f02cbac, and those
+of R1 from the sign-off run of commit 02e4d38.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +34,11 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - high
      - An amplifier drives a pMOS pass device whose drain holds vref across
        R_ref = 3 R_u to ground. Its gate line biases the pMOS copies, and nMOS
-       biases come from a mirrored copy. The pass device keeps 0.48 V of Vsd
-       at ss_hot and ss_cold, and full scale is 396.5 mV and 392.5 mV there
-       (396.8 mV at tt).
-     - reference testbench at ss_hot and ss_cold (pass_vsd_v, fullscale_mv);
-       dc_mean
+       biases come from a mirrored copy. The pass device keeps 0.40 V of Vsd
+       at ss_hot and ss_cold, with RM1 below it (C4), and full scale at the
+       loop's tail voltage is 401.1 mV and 398.7 mV there (400.2 mV at tt).
+     - reference testbench at ss_hot and ss_cold (pass_vsd_v,
+       fullscale_loop_mv); dc_mean
    * - R2
      - With x1 at 0.6 V and ±160 mV a side, the gm-C tail is cut off at
        ss_cold and gm2 collapses on large excursions.
@@ -361,11 +362,15 @@ gmc testbenches at every corner, on the schematics of commit f02cbac.
      - Noise and jitter cost 2.8 dB to 4.2 dB, most of it the thermal noise
        of the bias filter's 200 kohm resistors on DAC1's tail.
      - medium
-     - The filters on the mirror gates and DAC1's tail gate are 20 kohm with
-       5 pF, which takes the tail's relative noise from 5.0·10⁻⁷/√Hz to
-       3.3·10⁻⁷/√Hz and the reference loop's margin at ff_cold from 61° to
-       69°. Noise and jitter still cost 1.7 dB to 3.3 dB against the 1.5 dB
-       asked, and the additive noise is 63 nV/√Hz at ss_hot (model
-       description, section 8.5); both stay in signoff/pending.
+     - The filters on the mirror gates and DAC1's tail gate are 16 kohm
+       with 6.3 pF and 20 kohm with 5 pF, which take the tail's relative
+       noise from 5.0·10⁻⁷/√Hz to 3.1·10⁻⁷/√Hz to 3.5·10⁻⁷/√Hz, and the
+       reference loop's margin at ff_cold from 61° to 70°. The OTA's CMFB
+       loads carry 50 mV of degeneration, which took the additive noise at
+       ss_hot from 63.2 nV/√Hz to 57.2 nV/√Hz (design failures, section
+       3.9). Noise and jitter still cost 1.8 dB to 4.1 dB against the
+       1.5 dB asked, and the additive noise is over the 43 nV/√Hz budget
+       at tt and ss_hot (model description, section 8.5); both stay in
+       signoff/pending.
      - model bench (noise_v and gain_noise printed at every corner);
        reference bench (reference_stability)

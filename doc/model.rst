@@ -346,12 +346,12 @@ x1 through the gm-C stage (design failures, sections 7.5 and 7.6).
 ==========
 
 The model's figures and its main parameters at each corner are listed below,
-from the model, model_delay and agreement benches of the CI run of commit
-9969c1a. SNDR is taken with a -6 dBFS tone at 98.6 kHz over 2^16 cycles
-with noise and jitter, and the dynamic range from tones of -70 to -20 dBFS
-over 2^14 cycles. The sign-off runs the model at ss_hot and ss_cold, where
-the specification holds SNDR. The tt and ff_cold columns come from
-``make model-corners`` on the same commit.
+from the model, model_delay and agreement benches of ``signoff run
+signoff/alfdelta.toml`` on commit 02e4d38. SNDR is taken with a -6 dBFS tone
+at 98.6 kHz over 2^16 cycles with noise and jitter, and the dynamic range
+from tones of -70 to -20 dBFS over 2^14 cycles. The sign-off runs the model
+at all four corners, the specification's row holding ss_hot and ss_cold and
+the project's row tt and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -362,70 +362,70 @@ the specification holds SNDR. The tt and ff_cold columns come from
      - ss_cold
      - ff_cold
    * - SNDR (dB)
-     - 64.80
-     - 64.02
-     - 64.74
-     - 59.92
+     - 65.82
+     - 63.74
+     - 65.08
+     - 63.00
    * - Dynamic range (dB)
-     - 73.34
-     - 71.12
-     - 73.51
-     - 72.42
+     - 73.41
+     - 70.75
+     - 72.45
+     - 72.70
    * - R_in (kohm), C1 (pF)
      - 19.99, 4.00
      - 22.33, 4.40
      - 21.78, 4.40
      - 17.83, 3.60
    * - I1, I2 (uA a side)
-     - 9.91, 2.80
-     - 8.81, 2.49
-     - 8.91, 2.52
-     - 11.15, 3.14
+     - 10.01, 2.82
+     - 8.98, 2.54
+     - 9.15, 2.59
+     - 11.21, 3.16
    * - OTA gain, pole (kHz)
-     - 1256, 91.4
-     - 742, 100.2
-     - 1079, 103.7
-     - 1887, 94.7
+     - 1301, 89.0
+     - 747, 100.2
+     - 1152, 98.1
+     - 1985, 91.0
    * - R_z (kohm), C2 (pF), C_x (fF)
-     - 12.82, 1.00, 176
-     - 14.31, 1.10, 172
-     - 13.97, 1.10, 176
-     - 11.44, 0.90, 180
+     - 17.29, 1.00, 177
+     - 19.30, 1.10, 173
+     - 18.83, 1.10, 177
+     - 15.42, 0.90, 181
    * - Additive noise (nV/√Hz), DAC1 tail (10⁻⁷/√Hz)
-     - 52.2, 4.96
-     - 63.2, 4.99
-     - 47.1, 5.10
-     - 43.0, 4.74
+     - 47.6, 3.32
+     - 57.2, 3.48
+     - 43.4, 3.38
+     - 39.4, 3.06
    * - Delay at ±10 uV, positive and negative input (ns)
-     - 8.195, 8.188
-     - 8.333, 8.343
-     - 8.361, 8.371
+     - 8.195, 8.187
+     - 8.347, 8.355
+     - 8.359, 8.369
      - 8.095, 8.078
    * - DAC rise, fall ramp (ps)
      - 66, 75
-     - 58, 198
-     - 182, 140
-     - 158, 22
+     - 125, 166
+     - 181, 141
+     - 25, 22
    * - Edge transient peak (mV), DAC1 delay (ps)
-     - 43.0, 140
-     - 45.4, 126
-     - 37.8, 134
-     - 40.2, 53
+     - 43.5, 134
+     - 46.3, 121
+     - 38.9, 129
+     - 40.7, 48
    * - DAC1 lag towards +1, towards -1 (ps)
-     - 20.3, 22.9
-     - 53.6, 47.4
-     - 22.4, 17.2
-     - 8.3, 15.1
+     - 20.4, 23.1
+     - 46.5, 44.0
+     - 22.6, 17.8
+     - 8.3, 16.5
    * - Delay path against the extracted curve (ps)
-     - 0.33
-     - 1.32
-     - 0.23
-     - 0.33
+     - 0.22
+     - 0.25
+     - 0.20
+     - 0.22
    * - Replay error of x2 and x1 (%)
-     - 11.1, 2.39
+     - 11.6, 1.14
      -
      -
-     - 9.2, 2.55
+     - 8.7, 0.77
 
 The delay path of the model itself is checked against the extracted curve at
 every corner by the model_delay bench. The model's quantizer and DAC timing
@@ -598,17 +598,31 @@ where the loop before fell to 60.3 dB at 0.78. At -40 dBFS both stay between
 The bias cell's filter resistors on the pMOS mirror gates (RF1) and on
 DAC1's tail gate (RF2) were 200 kohm with 1 pF. Their thermal noise moved
 every mirrored current, so the DAC1 tail's relative noise was 5.0·10⁻⁷/√Hz.
-At 20 kohm with 5 pF (1.6 MHz) it is 3.3·10⁻⁷/√Hz at tt and 3.1 to
-3.4·10⁻⁷/√Hz over the corners, and what is left comes from MP1 and MC1
-themselves (30% each of the front end's noise with DAC1 held at +1) and
-RF1 (20%). The reference loop's margin rose from 61° to 69° at ff_cold.
-The additive input noise is unchanged, 52 nV/√Hz at tt and 63 nV/√Hz at
-ss_hot, mostly R_in (18 nV/√Hz each) and the OTA's first stage. Noise and
-jitter together cost 3.3 dB at tt, 2.6 dB at ss_hot, 2.9 dB at ss_cold and
-1.7 dB at ff_cold (model at commit 26bfd57, four tones of 2^16 cycles), where
-at most 1.5 dB was asked. Without the additive noise the cost falls by
-0.6 dB to 1.1 dB, without the tail's noise by 0.3 dB to 1.1 dB, and without
-jitter by 0.3 dB to 0.8 dB.
+At 20 kohm with 5 pF (1.6 MHz) it was 3.3·10⁻⁷/√Hz at tt, and RF1 is now
+16 kohm with 6.3 pF, because the tail's mirror, matched for full scale, passes
+the gate line's noise in full (design failures, section 7.14). The tail's
+noise is 3.06·10⁻⁷/√Hz to 3.48·10⁻⁷/√Hz over the corners. The reference
+loop's margin rose from 61° to 70° at ff_cold.
+
+Of the additive input noise at ss_hot, 63.2 nV/√Hz at commit 26bfd57, the
+OTA's CMFB loads M5 and M6 held 27%, R_in 24%, DAC1's tail and CM sources
+with their degeneration 29% and the OTA's input pair 15% (a ``.noise`` run of
+the model bench's front end with the tail gate grounded). The CMFB loads now
+carry 50 mV of degeneration, and the additive noise is 47.6 nV/√Hz at tt,
+57.2 nV/√Hz at ss_hot, 43.4 nV/√Hz at ss_cold and 39.4 nV/√Hz at ff_cold
+(design failures, section 3.9), against the budget's 43 nV/√Hz. R_in's own
+thermal noise is 26 nV/√Hz at tt, and the thermal noise of DAC1's 15 kohm
+tail degeneration alone, times R_in, is 21 nV/√Hz, so the budget leaves
+little for the OTA and the CM sources.
+
+Noise and jitter cost the model 4.1 dB at tt (69.53 dB to 65.44 dB), 2.7 dB
+at ss_hot (66.32 dB to 63.59 dB), 2.4 dB at ss_cold (68.18 dB to 65.74 dB)
+and 1.8 dB at ff_cold (65.12 dB to 63.37 dB), where at most 1.5 dB was asked
+(``tools/loop_study.py scale PARAMETERS --scales 1 --level -6``, with and
+without ``--noise``, on the parameter files of the model bench in the
+sign-off run of commit 02e4d38, four tones of 2^15 cycles). The cost grows
+with the noise-free SNDR, because the noise itself moves little between the
+corners.
 
 The model bench prints the additive density over the band (noise_v), the
 same below 20 kHz, where the calibration decides (noise_low_v), and the share
@@ -617,4 +631,6 @@ tail's gate line (noise_tail_share). Below 20 kHz the additive density is
 128 nV/√Hz at tt, 157 nV/√Hz at ss_hot, 112 nV/√Hz at ss_cold and
 104 nV/√Hz at ff_cold, two to three times the band's, because flicker noise
 rises there. The tail's gate line holds 85% to 91% of the noise with DAC1 at
-+1 (block runs of the model bench's netlists at commit 26bfd57).
++1 (block runs of the model bench's netlists at commit 26bfd57); in the
+sign-off run of commit 02e4d38 the density below 20 kHz is 85 nV/√Hz to
+126 nV/√Hz and the share 0.88 to 0.92.

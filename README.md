@@ -23,12 +23,12 @@ which gives the direct path without a third DAC.
 
 ## 1. Results
 
-The figures below come from the `signoff run signoff/alfdelta.toml` that
-`.ci/run` made in a fresh clone of commit 9969c1a, at the four corners of the
-configuration (tt, ss_hot, ss_cold, ff_cold), and ended in SIGNOFF PASS. The
-whole `.ci/run` of commit 5b4a7f0, with the runs of the two drawn cells
-beside it, gave the same figures in 20 minutes on 8 cores and 120.3
-CPU-minutes (user and system time). The
+The figures below come from `signoff run signoff/alfdelta.toml` on commit
+02e4d38, at the four corners of the configuration (tt, ss_hot, ss_cold,
+ff_cold), and the calibration rows from the calibration bench on commit
+55240f4, whose change touched only the calibration samples. The closing
+`.ci/run` of this landing, in a fresh clone, gave the same figures (see the
+closing note of the landing for its time). The
 quantizer and both DAC switches were simulated from their extracted layouts,
 and the OTA, gm-C stage, bias cell and trim DAC from their schematics with
 estimated wire loads. Model figures come from the real-number model with
@@ -39,48 +39,54 @@ gives every corner.
 | row | limit | worst figure | corners | source |
 |---|---|---|---|---|
 | mean of 256 bits, DC at -50%, 0, +50% | within 2% of full scale | 1.56% (tt, -50%) | all | extracted quantizer |
-| SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 67.2 dB | tt | extracted quantizer |
-| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 64.02 dB (ss_hot) | ss_hot, ss_cold | model |
-| supply power while converting | at most 1.2 mW | 0.526 mW | tt | extracted quantizer |
-| start-up, bias and both common modes settled | at most 10 us | 6.08 us (ss_cold) | all | extracted quantizer |
+| SNDR, -6 dBFS tone at 93.75 kHz, 2048 cycles | at least 62 dB | 66.7 dB | tt | extracted quantizer |
+| SNDR, -6 dBFS tone at 98.6 kHz, 2^16 cycles, 5 ps jitter, noise from .noise | at least 62 dB | 63.74 dB (ss_hot) | ss_hot, ss_cold | model |
+| supply power while converting | at most 1.2 mW | 0.529 mW | tt | extracted quantizer |
+| start-up, bias and both common modes settled | at most 10 us | 3.63 us (ss_cold) | all | extracted quantizer |
 | clock-to-DAC delay change, 0.1 mV to 100 mV | at most 2% of T | 0.0006% (ss_hot) | all | extracted |
 | excess loop delay | 0.45 to 0.60 T | 0.511 to 0.533 T | all | extracted |
 | OTA DC gain | at least 50 dB | 57.3 dB (ss_hot) | all | schematic |
-| first integrator loop phase margin | at least 60° | 62.8° (ff_cold) | all | schematic |
-| OTA CMFB phase margin | at least 45° | 56.3° (ff_cold) | all | schematic |
-| gm-C CMFB phase margin | at least 45° | 75.5° (ff_cold) | all | schematic |
-| reference loop phase margin | at least 45° | 61.3° (ff_cold) | all | schematic |
-| trim DAC step, input-referred | at most 0.5 mV | 0.418 mV (ff_cold) | all | schematic |
-| untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.106 (offset sigma 1.38 mV) | tt | extracted quantizer |
-| offset after calibration, 30 samples | at most 0.5 mV | 0.442 mV | tt | model with transistor offsets and trim steps |
+| first integrator loop phase margin | at least 60° | 62.7° (ff_cold) | all | schematic |
+| OTA CMFB phase margin | at least 45° | 53.3° (ff_cold) | all | schematic |
+| gm-C CMFB phase margin | at least 45° | 80.0° (ff_cold) | all | schematic |
+| reference loop phase margin | at least 45° | 70.2° (ff_cold) | all | schematic |
+| trim DAC step, input-referred | at most 0.5 mV | 0.420 mV (ff_cold) | all | schematic |
+| untrimmed offset over the trim half-range, sigma of 30 mismatch samples | at most 0.25 | 0.095 (offset sigma 1.24 mV) | tt | extracted quantizer |
+| offset after calibration, 30 samples | at most 0.5 mV | 0.382 mV | tt | model with transistor offsets and trim steps |
 | calibration finished after reset | at most 1 ms | 0.492 ms | tt | model and logic in Verilator |
-| model delay curve against the extracted quantizer | within 20 ps | 1.32 ps (ss_hot) | all | model, extracted |
+| model delay curve against the extracted quantizer | within 20 ps | 0.25 ps (ss_hot) | all | model, extracted |
 | calibration logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | logic around the model |
 | calibration logic slack, slow and fast corners, 5% derate | setup and hold at least 0 | 1.442 ns, 0.128 ns | one run | routed block |
 | router violations | 0 | 0 | one run | routed block |
 
-The stretch rows gate nothing: the model gives 64.02 dB of SNDR against 68 dB
-and 71.12 dB of dynamic range against 72 dB at ss_hot. The project adds rows
-for the design review's cases. The least Vds of the OTA input pair is 0.21 V
-(ss_cold), of the gm-C tails 0.32 V (ss_cold) and of the gm-C pair over the
-combined x1 and x2 swing 0.29 V (ss_hot), against 0.1 V. After a 1 ms supply
-ramp the reference current is within 0.13% of its steady value, and from its
-pass gate forced to the supply it reaches 80% in 3.4 us at most. Replayed on
-the decisions of a transistor record at tt and ff_cold, the model's x2
-differs from the transistors' by 11.1% of its rms at most (limit 14%) and
-its x1 by 2.55% (limit 4%).
-`signoff/pending` holds one row of the project's own: the model's noise-free
-SNDR is 1.55 dB under the transistors' at ss_hot on the long record that it
-is held to, where within 1 dB was asked (model description, section 5). The
-three planted faults of the modulator
-configuration (a reference compensation digit, a tenfold R_z, a sign slip in
-the logic's last comparison) were all caught.
+The stretch rows gate nothing: the model gives 63.74 dB of SNDR against 68 dB
+and 70.75 dB of dynamic range against 72 dB at ss_hot. The project adds rows
+for the design review's cases. The model's SNDR at tt and ff_cold is 65.82 dB
+and 63.00 dB (at least 62 dB). DAC1's full scale at the tail voltage that
+the loop gives it is 398.7 mV to 401.1 mV (within 1% of 400 mV). The OTA's
+output common mode overshoots a 5 uA step by 9.9% at most (limit 25%). The
+least Vds of the OTA input pair is 0.21 V (ss_cold), of the gm-C tails
+0.32 V (ss_cold) and of the gm-C pair over the combined x1 and x2 swing
+0.29 V (ss_hot), against 0.1 V. After a 1 ms supply ramp the reference
+current is within 0.07% of its steady value, and from its pass gate forced
+to the supply it reaches 80% in 2.7 us at most. Replayed on the decisions of
+a transistor record at tt and ff_cold, the model's x2 differs from the
+transistors' by 11.6% of its rms at most (limit 14%) and its x1 by 1.14%
+(limit 4%). `signoff/pending` holds the project's own open items: the
+model's noise-free SNDR stands 2.6 dB to 3.8 dB above the transistors' on
+long records, where within 1 dB was asked; noise and jitter cost 1.8 dB to
+4.1 dB against 1.5 dB; the additive input noise is over its budget at tt and
+ss_hot; and the model's SNDR is under the aim of 64 dB at ss_hot and
+ff_cold. The three planted faults of the modulator configuration (a
+reference compensation digit, a tenfold R_z, a sign slip in the logic's last
+comparison) were all caught.
 
 The drawn cells have configurations of their own, `signoff/quantizer.toml`
-and `signoff/dac_switch.toml`, which ended in SIGNOFF PASS in the same run:
+and `signoff/dac_switch.toml`, which ended in SIGNOFF PASS in the closing
+`.ci/run`:
 no DRC error, an LVS match, and their own rows at the four corners (design,
 section 6). Every long modulator run of the sign-off ran to its end. The sine
-record at tt took 179205 time points. Block testbenches at crossed corners
+record at tt took 181269 time points. Block testbenches at crossed corners
 are in `doc/corners.rst`.
 
 ## 2. Use
