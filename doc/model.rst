@@ -634,3 +634,60 @@ rises there. The tail's gate line holds 85% to 91% of the noise with DAC1 at
 +1 (block runs of the model bench's netlists at commit 26bfd57); in the
 sign-off run of commit 02e4d38 the density below 20 kHz is 85 nV/√Hz to
 126 nV/√Hz and the share 0.88 to 0.92.
+
+8.6 Long records on the retuned loop
+------------------------------------
+
+The sine testbench's circuit of commit 1823a13 (R_z at 17.3 kohm, the OTA
+with its common-mode compensation of review row C2) was run for 8192 cycles
+at tt, ss_hot and ff_cold, -6 dBFS at bin 13 and reltol 2e-4, by
+``tools/long_record.sh`` on a sine run folder of that circuit (62 to 66
+CPU-minutes each, none stopped). ``tools/records.py`` ran the model without
+noise or jitter on the same stimulus, with the parameter files that ``signoff
+sim signoff/alfdelta.toml model`` wrote at each corner on the same commit. The
+same records with the OTA of commit 4afd35b in place of the built one (the
+sense resistors in rppd, no 1 pF on vcm, 38 fF sense bypasses) were run at tt
+and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, built OTA
+     - Transistors, OTA of 4afd35b
+     - Model
+     - Model less transistors, built OTA
+   * - tt
+     - 67.23 dB
+     - 69.59 dB
+     - 70.81 dB
+     - +3.58 dB
+   * - ss_hot
+     - 64.33 dB
+     -
+     - 66.88 dB
+     - +2.55 dB
+   * - ff_cold
+     - 62.27 dB
+     - 64.55 dB
+     - 66.03 dB
+     - +3.76 dB
+
+Replayed on the built circuit's records every 8 cycles
+(``tools/replay.py``, 2048 cycles), the model's x2 differs by 10.2%, 11.1%
+and 8.0% of its rms and its x1 by 0.9% to 1.0%, within the agreement rows,
+and the quantizer's decisions follow the sign of x2 less the trip point at
+all but 7, 42 and 11 of 8191 edges, each within 1.4 mV of the trip. In the
+top quarter of the band the transistors' noise lies 2.4 dB to 3.7 dB above
+the model's at every corner, and 2.8 dB to 4.3 dB above in the upper three
+quarters at tt and ff_cold, so the difference is mostly in the shaped noise
+and not in a tone or a harmonic (HD2 and HD3 are under -72 dBc on both).
+The OTA's common-mode compensation alone takes 2.3 dB from the transistors
+at tt and ff_cold, which the model, having no common mode, cannot show. The
+model's noise-free SNDR is then 1.2 dB to 1.5 dB above the transistors with
+the older OTA and 2.6 dB to 3.8 dB above with the built one, against the
+1 dB asked; this stays in signoff/pending as model_sndr_agreement. With
+noise and jitter costing about 2 dB at ff_cold (section 8.5), the built
+transistor circuit of commit 1823a13 would come near 60 dB there, under the
+sndr_every_corner row that the model meets at 63.0 dB. The circuit as built
+since differs in its CMFB loads and its bias mirrors, and was not recorded.
