@@ -430,7 +430,7 @@ dynamic range from tones of -70 dBFS to -20 dBFS over 2^14 cycles).
 
 The RC products span 0.80 of typical at ff_cold to 1.23 at ss_hot, and R_z
 was set over that spread (model description, section 8). Noise-free records
-of the transistor modulator over 8192 cycles give 67.23 dB at tt, 64.33 dB at
+of the transistor modulator of commit 1823a13 over 8192 cycles give 67.23 dB at tt, 64.33 dB at
 ss_hot and 62.27 dB at ff_cold, 2.6 dB to 3.8 dB under the model on the same
 stimulus (model description, section 8.6), so the model's margin at ff_cold
 is not yet carried by the transistors.
