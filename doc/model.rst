@@ -682,8 +682,12 @@ top quarter of the band the transistors' noise lies 2.4 dB to 3.7 dB above
 the model's at every corner, and 2.8 dB to 4.3 dB above in the upper three
 quarters at tt and ff_cold, so the difference is mostly in the shaped noise
 and not in a tone or a harmonic (HD2 and HD3 are under -72 dBc on both).
-The OTA's common-mode compensation alone takes 2.3 dB from the transistors
-at tt and ff_cold, which the model, having no common mode, cannot show. The
+The OTA's common-mode compensation is the only difference between the two
+transistor circuits, and they differ by 2.3 dB at tt and ff_cold, which the
+model, having no common mode, cannot show. A third record at tt, the built
+OTA with its sense resistors back in rppd, gave 66.22 dB (``tools/long_record.sh`` on the same run folder with R3 and R4 changed,
+outside CI), so the rhigh resistors are not the cause, and records of nearly
+the same circuit differ by about 1 dB. The
 model's noise-free SNDR is then 1.2 dB to 1.5 dB above the transistors with
 the older OTA and 2.6 dB to 3.8 dB above with the built one, against the
 1 dB asked; this stays in signoff/pending as model_sndr_agreement. With
