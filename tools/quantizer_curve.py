@@ -112,10 +112,11 @@ def points(text, magnitudes):
     inputs = sorted(point[0] for point in found)
     if len(inputs) != len(wanted) or not all(math.isclose(a, b, rel_tol=1e-4) for a, b in zip(inputs, wanted)):
         raise Failed(f"the log holds {len(found)} curve points, not one at each of {len(wanted)} inputs")
-    full = max(abs(point[3]) for point in found) if found else 0.0
     for point in found:
         if not all(math.isfinite(value) for value in point):
             raise Failed(f"curve point {point} is not finite")
+    full = max(abs(point[3]) for point in found)
+    for point in found:
         # A point whose DAC current did not turn is no flip, whatever its timing
         if not point[3] * math.copysign(1.0, point[0]) > 0.5 * full:
             raise Failed(f"the DAC current moved by {point[3]:.3g} A at {point[0] * 1e3:.3g} mV, "
