@@ -92,7 +92,11 @@ of R1 from the sign-off run of commit 02e4d38.
        steps from one DC sweep of the 64 codes (about 3 s), then the model
        with that sample's figures is calibrated by the logic in Verilator. A
        sample takes 18 to 21 s with the model's block runs (CI run of commit
-       5b4a7f0).
+       5b4a7f0). The samples' DAC ramps come from flips at 30 mV to
+       100 mV, and a point whose DAC current does not turn fails; a copy
+       of commit 4c3dba1 with 10 mV put back failed sample 18 in
+       ``signoff sim signoff/alfdelta.toml calibration --corner tt``
+       (design failures, section 7.15).
      - calibration bench (trim_range, offset_after_cal, cal_time); its time
        in the CI log
    * - R8
